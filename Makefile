@@ -1,0 +1,30 @@
+# JURA-PROBE
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := function gain mismatch leakage settling loop supply startup enable padstep
+PYTHON ?= python3
+
+.PHONY: all tt test pytest signoff pending
+
+all: tt
+
+# whole circuit at the typical corner, figures only
+tt:
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/jura_probe.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: pending
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending

@@ -1,0 +1,41 @@
+JURA-PROBE pad leakage with the port off
+.include $ROOT/circuit/jura_probe.spice
+.include $ROOT/bench/lib/tester.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vsrc vsrc 0 5.5
+xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 probe_bench
+vpad pad 0 0
+
+iref0 ref0 0 50u
+ven en_in 0 0
+vpre pre_in 0 0
+vsel0 sel0_in 0 0
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+let logic = v(vddl)
+set supply_v = $&supply
+set logic_v = $&logic
+
+* no channel selected
+dc vpad 0 $supply_v 0.05
+let none_na = 1e9 * vecmax(abs(i(vpad)))
+set none_v = $&none_na
+
+* channel 0 selected at 50 uA, port still off
+alter vsel0 dc = $logic_v
+dc vpad 0 $supply_v 0.05
+let one_na = 1e9 * vecmax(abs(i(vpad)))
+
+echo "none_na = $none_v"
+echo "one_na = $&one_na"
+compose both values $none_v $&one_na
+let pad_na = vecmax(both)
+echo "pad_na = $&pad_na"
+.endc
+.end
