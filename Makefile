@@ -1,10 +1,11 @@
 # JURA-PROBE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain mismatch leakage settling loop supply startup enable padstep
+BENCHES := function gain mismatch leakage settling loop supply startup enable padstep vddl oppoint shifter mux_switch
+SEED300 ?= 7
 PYTHON ?= python3
 
-.PHONY: all tt test pytest signoff pending
+.PHONY: all tt test pytest signoff pending mismatch300
 
 all: tt
 
@@ -28,3 +29,7 @@ signoff: pending
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# 300 mismatch samples at tt with a seed other than CI's, recorded in the README
+mismatch300:
+	signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed $(SEED300)

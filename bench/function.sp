@@ -27,6 +27,7 @@ vsel3 sel3_in 0 pulse(0 {vddl} 125u 2n 2n 40u 1)
 .control
 set num_threads=1
 save v(pad) i(vforce) i(v.xbench.vpin0) i(v.xbench.vpin1) i(v.xbench.vpin2) i(v.xbench.vpin3)
+save v(xbench.iin0) v(xbench.iin1) v(xbench.iin2) v(xbench.iin3) v(xbench.xdut.nin)
 tran 20n 185u
 let ipad = -i(vforce)
 
@@ -40,6 +41,13 @@ meas tran iin2 avg i(v.xbench.vpin2) from=120u to=124u
 meas tran iin3 avg i(v.xbench.vpin3) from=160u to=164u
 meas tran ioff avg ipad from=180u to=185u
 
+* pin voltage of each selected channel and its drop to nin
+meas tran pin0 avg v(xbench.iin0) from=40u to=44u
+meas tran pin1 avg v(xbench.iin1) from=80u to=84u
+meas tran pin2 avg v(xbench.iin2) from=120u to=124u
+meas tran pin3 avg v(xbench.iin3) from=160u to=164u
+meas tran nin3 avg v(xbench.xdut.nin) from=160u to=164u
+
 let err0 = abs(ipad0 / (10 * iin0) - 1)
 let err1 = abs(ipad1 / (10 * iin1) - 1)
 let err2 = abs(ipad2 / (10 * iin2) - 1)
@@ -51,6 +59,12 @@ echo "ch0: $&ipad0 A for $&iin0 A"
 echo "ch1: $&ipad1 A for $&iin1 A"
 echo "ch2: $&ipad2 A for $&iin2 A"
 echo "ch3: $&ipad3 A for $&iin3 A"
+let drop_mv = 1000 * (pin3 - nin3)
+echo "pin0_v = $&pin0"
+echo "pin1_v = $&pin1"
+echo "pin2_v = $&pin2"
+echo "pin3_v = $&pin3"
+echo "drop_50u_mv = $&drop_mv"
 echo "gain_err_pct = $&worst"
 echo "off_na = $&off_na"
 .endc

@@ -1,0 +1,108 @@
+mux_switch: pin excursion and switch drop of the steering_mux behind four level shifters
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* cascoded PMOS mirror, 1:1 from an ideal reference
+.subckt current_source out g2 vsrc
+xm1 g1 g1 vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; low V_SG keeps the stack inside 3.0 V
+xm3 g2 g2 g1 vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; cascode bias
+xm2 mid g1 vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; matches xm1
+xm4 out g2 mid vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; matches xm3
+.ends current_source
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vsrc vsrc 0 {vdd}
+
+* sourced inputs, 0.3 pF of wire on each pin
+xsrc0 iin0 ref0 vsrc current_source
+xsrc1 iin1 ref1 vsrc current_source
+xsrc2 iin2 ref2 vsrc current_source
+xsrc3 iin3 ref3 vsrc current_source
+iref0 ref0 0 dc 50u
+iref1 ref1 0 dc 200n
+iref2 ref2 0 dc 5u
+iref3 ref3 0 dc 1u
+cpin0 iin0 0 0.3p
+cpin1 iin1 0 0.3p
+cpin2 iin2 0 0.3p
+cpin3 iin3 0 0.3p
+
+* channel 0, channel 1 from 5 us, channel 0 again from 25 us
+vsel0 sel0 0 pwl(0 {vddl} 5u {vddl} 5.001u 0 25u 0 25.001u {vddl})
+vsel1 sel1 0 pwl(0 0 5u 0 5.001u {vddl} 25u {vddl} 25.001u 0)
+xbuf0 sel0 0 0 vddl vddl in0 sky130_fd_sc_hd__buf_2
+xbuf1 sel1 0 0 vddl vddl in1 sky130_fd_sc_hd__buf_2
+xbuf2 0 0 0 vddl vddl in2 sky130_fd_sc_hd__buf_2
+xbuf3 0 0 0 vddl vddl in3 sky130_fd_sc_hd__buf_2
+xls0 in0 sel_h0 selb_h0 vdd vddl 0 level_shifter
+xls1 in1 sel_h1 selb_h1 vdd vddl 0 level_shifter
+xls2 in2 sel_h2 selb_h2 vdd vddl 0 level_shifter
+xls3 in3 sel_h3 selb_h3 vdd vddl 0 level_shifter
+
+xmux iin0 iin1 iin2 iin3 nin sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 0 steering_mux
+
+* N1 and the gate line on nin
+xn1 nin nin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=76 l=14 nf=4 ad=22.8 as=34.2 pd=78.4 ps=117.6
+cnin nin 0 3p
+
+.control
+set num_threads=1
+save iin0 iin1 iin2 iin3 nin
+tran 2n 45u 0 10n
+
+* Each pin is judged against the band between its settled values before and after a switch. The pin that
+* joins nin may also follow nin while it settles, so nin's range is added to that pin's band.
+let worst = 0
+let failed = 0
+let drop_v = -1
+let drop = v(iin0) - v(nin)
+meas tran drop_v avg drop from=4u to=4.9u
+foreach event 1 2
+  if $event = 1
+    let t_on = 5u
+    let t_end = 24.9u
+    set joining = 1
+  else
+    let t_on = 25u
+    let t_end = 44.9u
+    set joining = 0
+  end
+  let t_before = t_on - 0.1u
+  let window = (time >= t_on) & (time <= t_end)
+  let nin_max = vecmax(v(nin) * window - 10 * (1 - window))
+  let nin_min = vecmin(v(nin) * window + 10 * (1 - window))
+  foreach pin 0 1 2 3
+    let before = -100
+    let after = -100
+    meas tran before find v(iin$pin) at=$&t_before
+    meas tran after find v(iin$pin) at=$&t_end
+    if before = -100 | after = -100
+      let failed = 1
+    end
+    let high = (before + after + abs(before - after)) / 2
+    let low = (before + after - abs(before - after)) / 2
+    if $pin = $joining
+      let high = (high + nin_max + abs(high - nin_max)) / 2
+      let low = (low + nin_min - abs(low - nin_min)) / 2
+    end
+    let pin_max = vecmax(v(iin$pin) * window - 10 * (1 - window))
+    let pin_min = vecmin(v(iin$pin) * window + 10 * (1 - window))
+    let above = pin_max - high
+    let below = low - pin_min
+    let step = (above + below + abs(above - below)) / 2
+    let worst = (worst + step + abs(worst - step)) / 2
+  end
+end
+
+if failed = 0 & drop_v > -1
+  let pin_step_mv = worst * 1000
+  let drop_mv = drop_v * 1000
+  echo "pin_step_mv = $&pin_step_mv"
+  echo "drop_mv = $&drop_mv"
+else
+  echo "mux_switch: a measure failed"
+end
+.endc
+
+.end

@@ -1,0 +1,158 @@
+JURA-PROBE operating point of the gate line: gm of N1 and capacitance of nin and g2
+.include $ROOT/circuit/jura_probe.spice
+.include $ROOT/bench/lib/tester.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.csparam pre_high={vddl}
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vsrc vsrc 0 5.5
+xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 probe_bench
+vpad pad 0 2.3
+
+iref0 ref0 0 200n
+ven en_in 0 {vddl}
+vpre pre_in 0 0
+vsel0 sel0_in 0 {vddl}
+
+* ac probes, one enabled at a time
+iprobe_nin 0 xbench.xdut.nin dc 0 ac 0
+iprobe_g2 0 xbench.xdut.g2 dc 0 ac 0
+
+.control
+set num_threads=1
+
+* results, unset until measured
+let unset = 1e30
+let flat_limit = 0.02
+let gm1 = unset
+let gm5 = unset
+let ipin5 = unset
+let join_closed = unset
+let join_open = unset
+let cline = unset
+let cline_check = unset
+let cnin = unset
+let cnin_check = unset
+let cg2 = unset
+let cg2_check = unset
+
+* Every analysis starts from an empty plot list. A failed analysis leaves the last plot current,
+* so its vectors would otherwise be read again without an error.
+
+* gm1 at 200 nA, central difference over 1%
+destroy all
+dc iref0 198n 202n 2n
+let ipin = i(v.xbench.vpin0)
+let vnin = v(xbench.xdut.nin)
+let gm1 = (ipin[2] - ipin[0]) / (vnin[2] - vnin[0])
+let join_closed = v(xbench.xdut.preb_h)[1] / v(vdd)[1]
+
+* Capacitance is taken from the imaginary part of the admittance. The real part holds gm1 and the
+* copier's conductance, which then drop out, and the frequency need not be far above gm/C.
+
+* joined line, pre low
+* Read at 1 kHz and 10 kHz. The join switch is a few kohm in series with about 20 pF and starts
+* to hide g2 from nin above 100 kHz.
+destroy all
+alter iprobe_nin acmag=1
+ac dec 1 1k 10k
+let y = 1 / v(xbench.xdut.nin)
+let cap = imag(y) / (2*pi*real(frequency))
+let cline = cap[0]
+let cline_check = cap[1]
+
+* join open, pre high
+alter vpre dc=$&pre_high
+destroy all
+op
+let join_open = v(xbench.xdut.preb_h) / v(vdd)
+
+* nin and g2 apart
+* Read at 10 MHz and 100 MHz, above the copier's bandwidth. Below about 3 MHz the copier
+* still bootstraps its own input gate and nin reads about 2 pF instead of 3 pF.
+destroy all
+ac dec 1 10meg 100meg
+let y = 1 / v(xbench.xdut.nin)
+let cap = imag(y) / (2*pi*real(frequency))
+let cnin = cap[0]
+let cnin_check = cap[1]
+
+alter iprobe_nin acmag=0
+alter iprobe_g2 acmag=1
+destroy all
+ac dec 1 10meg 100meg
+let y = 1 / v(xbench.xdut.g2)
+let cap = imag(y) / (2*pi*real(frequency))
+let cg2 = cap[0]
+let cg2_check = cap[1]
+
+* gm/Id at 5 uA, pre low again
+alter iprobe_g2 acmag=0
+alter vpre dc=0
+destroy all
+dc iref0 4.95u 5.05u 50n
+let ipin = i(v.xbench.vpin0)
+let vnin = v(xbench.xdut.nin)
+let gm5 = (ipin[2] - ipin[0]) / (vnin[2] - vnin[0])
+let ipin5 = ipin[1]
+
+* checks
+* An if on a missing vector is false, so every check counts a pass and all must pass.
+let passed = 0
+let needed = 0
+foreach result gm1 gm5 ipin5 cline cline_check cnin cnin_check cg2 cg2_check
+  let needed = needed + 1
+  if $result < unset
+    let passed = passed + 1
+  else
+    echo "error: $result was not measured"
+  end
+end
+
+let needed = needed + 2
+if join_closed > 0.9
+  let passed = passed + 1
+else
+  echo "error: join switch not closed with pre low"
+end
+if join_open < 0.1
+  let passed = passed + 1
+else
+  echo "error: join switch not open with pre high"
+end
+
+let spread_line = abs(cline_check / cline - 1)
+let spread_nin = abs(cnin_check / cnin - 1)
+let spread_g2 = abs(cg2_check / cg2 - 1)
+foreach spread spread_line spread_nin spread_g2
+  let needed = needed + 1
+  if $spread < flat_limit
+    let passed = passed + 1
+  else
+    echo "error: $spread over the flatness limit"
+  end
+end
+
+let failed = 1
+if passed = needed
+  let failed = 0
+end
+
+if failed = 0
+  let gm1_200n_us = 1e6 * gm1
+  let gm_over_id_5u = gm5 / ipin5
+  let cnin_pf = 1e12 * cnin
+  let cg2_pf = 1e12 * cg2
+  let cline_pf = 1e12 * cline
+  let tau_200n_us = cline_pf / gm1_200n_us
+  echo "gm1_200n_us = $&gm1_200n_us"
+  echo "gm_over_id_5u = $&gm_over_id_5u"
+  echo "cnin_pf = $&cnin_pf"
+  echo "cg2_pf = $&cg2_pf"
+  echo "cline_pf = $&cline_pf"
+  echo "tau_200n_us = $&tau_200n_us"
+end
+.endc
+.end
