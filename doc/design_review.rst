@@ -41,8 +41,8 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - With vddl absent both shifter pull-downs are off and the cross-coupled latch keeps any state, so the port can come up on.
      - medium
      - A vddl-absent detector in every shifter resets the latch, with a stack of long PMOS devices that draws about 0.26 uA while vddl is present.
-     - ``vddl`` bench with the rows ``en_h_without_vddl`` (every corner), ``en_h_without_vddl_mismatch`` (30 samples at tt) and ``vddl_dropout``. The ``shifter`` bench repeats both cases on one shifter.
-     - en_h stays under 22 uV at every corner and in all 30 samples. After vddl drops with the port on at 50 uA, Ipad falls to 15.5 nA at ff_hot. Met.
+     - ``vddl`` bench with the rows ``en_h_without_vddl`` (every corner), ``en_h_without_vddl_mismatch`` (30 samples at tt) and ``vddl_dropout``. The ``shifter`` bench repeats both cases on one shifter and holds its static current to the ``shifter_idle`` row.
+     - en_h stays under 22 uV at every corner and in all 30 samples. After vddl drops with the port on at 50 uA, Ipad falls to 15.5 nA at ff_hot. One shifter draws at most 259 nA (fs_cold_hv). Met.
    * - 6
      - No run takes a key frame through to the pad, so a slip in the controller's channel order or en sense passes every row.
      - medium

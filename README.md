@@ -48,6 +48,7 @@ The project's own rows, from the same run:
 | line_tau_200n | 8.3 us | ff_hot | 9 us | met |
 | nin_cap_200n | 3.0 pF | fs_cold_hv | 4 pF | met |
 | g2_cap_200n | 22.8 pF | ss_cold | 25 pF | met |
+| shifter_idle | 259 nA | fs_cold_hv | 1000 nA | met |
 
 A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the unit area is judged by a longer run. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.341%.
 
