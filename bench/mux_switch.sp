@@ -1,32 +1,21 @@
 mux_switch: pin excursion and switch drop of the steering_mux behind four level shifters
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* cascoded PMOS mirror, 1:1 from an ideal reference
-.subckt current_source out g2 vsrc
-xm1 g1 g1 vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; low V_SG keeps the stack inside 3.0 V
-xm3 g2 g2 g1 vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; cascode bias
-xm2 mid g1 vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; matches xm1
-xm4 out g2 mid vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=44 ps=66 ; matches xm3
-.ends current_source
+.include $ROOT/bench/lib/tester.spice
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
-vsrc vsrc 0 {vdd}
+vsrc vsrc 0 5.5
 
-* sourced inputs, 0.3 pF of wire on each pin
-xsrc0 iin0 ref0 vsrc current_source
-xsrc1 iin1 ref1 vsrc current_source
-xsrc2 iin2 ref2 vsrc current_source
-xsrc3 iin3 ref3 vsrc current_source
+* sourced inputs
+xsrc0 iin0 ref0 vsrc input_source
+xsrc1 iin1 ref1 vsrc input_source
+xsrc2 iin2 ref2 vsrc input_source
+xsrc3 iin3 ref3 vsrc input_source
 iref0 ref0 0 dc 50u
 iref1 ref1 0 dc 200n
 iref2 ref2 0 dc 5u
 iref3 ref3 0 dc 1u
-cpin0 iin0 0 0.3p
-cpin1 iin1 0 0.3p
-cpin2 iin2 0 0.3p
-cpin3 iin3 0 0.3p
 
 * channel 0, channel 1 from 5 us, channel 0 again from 25 us
 vsel0 sel0 0 pwl(0 {vddl} 5u {vddl} 5.001u 0 25u 0 25.001u {vddl})
@@ -42,9 +31,10 @@ xls3 in3 sel_h3 selb_h3 vdd vddl 0 level_shifter
 
 xmux iin0 iin1 iin2 iin3 nin sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 0 steering_mux
 
-* N1 and the gate line on nin
-xn1 nin nin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=76 l=14 nf=4 ad=22.8 as=34.2 pd=78.4 ps=117.6
-cnin nin 0 3p
+* next stage: precharge with its window open, as at a channel switch, and the core into a held pad node
+xprecharge nin g2 vdd 0 vdd 0 precharge
+xcore nin g2 out g4 g4 vdd 0 drccm_core
+vout out 0 2.3
 
 .control
 set num_threads=1

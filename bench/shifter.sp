@@ -11,7 +11,8 @@ vlogic_a logic_a 0 {vddl}
 vstim_a stim_a 0 pwl(0 0 2u 0 2.001u {vddl} 10u {vddl} 10.001u 0)
 xbuf_a stim_a 0 0 logic_a logic_a in_a sky130_fd_sc_hd__buf_2
 xdut_a in_a out_a outb_a vdd_a vddl_a 0 level_shifter
-xload_a 0 out_a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=60 as=66 pd=212 ps=233.2
+xload_a 0 0 out_a 0 pad_switch
+cwire_a out_a 0 80f
 xloadb_a 0 outb_a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4
 
 * vdd ramp with vddl held at 0 V
@@ -19,7 +20,8 @@ vdd_b vdd_b 0 pwl(0 0 20u {vdd})
 vddl_b vddl_b 0 0
 xbuf_b 0 0 0 vddl_b vddl_b in_b sky130_fd_sc_hd__buf_2
 xdut_b in_b out_b outb_b vdd_b vddl_b 0 level_shifter
-xload_b 0 out_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=60 as=66 pd=212 ps=233.2
+xload_b 0 0 out_b 0 pad_switch
+cwire_b out_b 0 80f
 xloadb_b 0 outb_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4
 
 * vddl lost while out is high
@@ -28,7 +30,8 @@ vddl_c vddl_c 0 pwl(0 {vddl} 10u {vddl} 11u 0)
 vstim_c stim_c 0 pwl(0 0 1u 0 1.001u {vddl} 10u {vddl} 11u 0)
 xbuf_c stim_c 0 0 vddl_c vddl_c in_c sky130_fd_sc_hd__buf_2
 xdut_c in_c out_c outb_c vdd_c vddl_c 0 level_shifter
-xload_c 0 out_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=60 as=66 pd=212 ps=233.2
+xload_c 0 0 out_c 0 pad_switch
+cwire_c out_c 0 80f
 xloadb_c 0 outb_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4
 
 .control

@@ -36,7 +36,7 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - medium
      - One W/L 30 switch on each path with the same drop on the park path, and skewed shifter outputs (fast rise, slow fall) so each pair is make-before-break.
      - The ``function`` bench prints each selected pin's voltage and the drop at 50 uA. The ``mux_switch`` bench gives the rows ``mux_pin_step`` and ``mux_drop``.
-     - Drop 15.1 mV at ss_cold. The largest pin excursion is 324 mV at ss_cold, a 20 ns dip while both channels share nin during the overlap, with no pin left floating. Met.
+     - Drop 16.9 mV at ss_cold. The largest pin excursion is 355 mV at ss_cold, a 20 ns dip while both channels share nin during the overlap, with no pin left floating. Met.
    * - 5
      - With vddl absent both shifter pull-downs are off and the cross-coupled latch keeps any state, so the port can come up on.
      - medium
@@ -54,7 +54,7 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - low
      - The fourth corner is fs_cold_hv.
      - Every row runs at fs_cold_hv. The ``shifter`` bench prints the flip delay into the pad switch gate.
-     - Rise 1.3 ns and fall 8.6 ns at fs_cold_hv (``signoff sim signoff/jura_probe.toml shifter --corner fs_cold_hv``). Met.
+     - Rise 1.6 ns and fall 10.1 ns at fs_cold_hv (``signoff sim signoff/jura_probe.toml shifter --corner fs_cold_hv``). Met.
    * - 8
      - The start-up time depended on when vddl came up, which the first row did not state.
      - low

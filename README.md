@@ -42,8 +42,8 @@ The project's own rows, from the same run:
 | en_h_without_vddl | 21 uV | ff_hot | 0.5 V | met |
 | en_h_without_vddl_mismatch | 13 uV (30 samples) | tt | 0.5 V | met |
 | vddl_dropout | 15.5 nA | ff_hot | 20 nA | met |
-| mux_pin_step | 324 mV | ss_cold | 500 mV | met |
-| mux_drop | 15.1 mV | ss_cold | 50 mV | met |
+| mux_pin_step | 355 mV | ss_cold | 500 mV | met |
+| mux_drop | 16.9 mV | ss_cold | 50 mV | met |
 | n1_gm_over_id_5u | 15.1 /V | fs_cold_hv | 19 /V | met |
 | line_tau_200n | 8.3 us | ff_hot | 9 us | met |
 | nin_cap_200n | 3.0 pF | fs_cold_hv | 4 pF | met |
