@@ -1,11 +1,12 @@
 # JURA-PROBE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain mismatch leakage settling loop supply startup enable padstep vddl oppoint shifter mux_switch
+BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl oppoint shifter mux_switch strike
 SEED300 ?= 7
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tt test pytest signoff pending mismatch300
+.PHONY: all tt test pytest signoff pending mismatch300 layout layout-png
 
 all: tt
 
@@ -20,7 +21,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: pending layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -30,6 +31,18 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# the drawn DRCCM core, redrawn every time since it takes a second
+layout:
+	$(LAYOUT_PYTHON) layout/drccm_core.py build/gds/drccm_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png
+
 # 300 mismatch samples at tt with a seed other than CI's, recorded in the README
 mismatch300:
 	signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed $(SEED300)
+
+# each block's shortest bench once at the crossings outside the locked corners, written to doc/crossings.rst
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m measure.crossings

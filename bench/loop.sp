@@ -11,8 +11,8 @@ iref ref 0 200n
 xmux src 0 0 0 nin vdd 0 0 0 0 vdd vdd vdd 0 steering_mux
 
 * core with the precharge block idle and the pad switch on
-xprecharge nin g2 0 vdd vdd 0 precharge
-xcore nin g2 out reg g4 vdd 0 drccm_core
+xprecharge nin g2 x reg out cout cout 0 vdd vdd 0 vdd 0 precharge
+xcore nin g2 x out reg g4 vdd 0 drccm_core
 xswitch out inner vdd 0 pad_switch
 xesd pad inner vdd 0 pad_esd
 

@@ -32,8 +32,8 @@ xls3 in3 sel_h3 selb_h3 vdd vddl 0 level_shifter
 xmux iin0 iin1 iin2 iin3 nin sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 0 steering_mux
 
 * next stage: precharge with its window open, as at a channel switch, and the core into a held pad node
-xprecharge nin g2 vdd 0 vdd 0 precharge
-xcore nin g2 out g4 g4 vdd 0 drccm_core
+xprecharge nin g2 x g4 out cout cout vdd 0 vdd 0 vdd 0 precharge
+xcore nin g2 x out g4 g4 vdd 0 drccm_core
 vout out 0 2.3
 
 .control

@@ -16,9 +16,8 @@ ven en_in 0 {vddl}
 vpre pre_in 0 0
 vsel0 sel0_in 0 {vddl}
 
-* ac probes, one enabled at a time
+* ac probe
 iprobe_nin 0 xbench.xdut.nin dc 0 ac 0
-iprobe_g2 0 xbench.xdut.g2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -47,7 +46,7 @@ dc iref0 198n 202n 2n
 let ipin = i(v.xbench.vpin0)
 let vnin = v(xbench.xdut.nin)
 let gm1 = (ipin[2] - ipin[0]) / (vnin[2] - vnin[0])
-let join_closed = v(xbench.xdut.preb_h)[1] / v(vdd)[1]
+let join_closed = v(xbench.xdut.xprecharge.join)[1] / v(vdd)[1]
 
 * Capacitance is taken from the imaginary part of the admittance. The real part holds gm1 and the
 * copier's conductance, which then drop out, and the frequency need not be far above gm/C.
@@ -67,29 +66,27 @@ let cline_check = cap[1]
 alter vpre dc=$&pre_high
 destroy all
 op
-let join_open = v(xbench.xdut.preb_h) / v(vdd)
+let join_open = v(xbench.xdut.xprecharge.join) / v(vdd)
 
-* nin and g2 apart
-* Read at 10 MHz and 100 MHz, above the copier's bandwidth. Below about 3 MHz the copier
-* still bootstraps its own input gate and nin reads about 2 pF instead of 3 pF.
+* nin alone
+* Read at 1 kHz and 10 kHz, where N1 settles nin. The copier stays biased and bootstraps its
+* own input gate there, and the tail's well capacitance makes nin read lower above 10 MHz.
 destroy all
-ac dec 1 10meg 100meg
+ac dec 1 1k 10k
 let y = 1 / v(xbench.xdut.nin)
 let cap = imag(y) / (2*pi*real(frequency))
 let cnin = cap[0]
 let cnin_check = cap[1]
 
-alter iprobe_nin acmag=0
-alter iprobe_g2 acmag=1
-destroy all
-ac dec 1 10meg 100meg
-let y = 1 / v(xbench.xdut.g2)
-let cap = imag(y) / (2*pi*real(frequency))
-let cg2 = cap[0]
-let cg2_check = cap[1]
+* g2 alone
+* g2 is the joined line less nin, both read where they are flat. The drawn line's wiring resistance
+* spreads g2's own admittance above about 30 MHz, and below that the copier's output switch shows
+* the copier's 8 pF compensation, so g2 driven alone has no flat band to read it in.
+let cg2 = cline - cnin
+let cg2_check = cline_check - cnin_check
 
 * gm/Id at 5 uA, pre low again
-alter iprobe_g2 acmag=0
+alter iprobe_nin acmag=0
 alter vpre dc=0
 destroy all
 dc iref0 4.95u 5.05u 50n

@@ -21,9 +21,17 @@ vpre pre_in 0 pwl(0 0 20u 0 20.002u {vddl} 28u {vddl} 28.002u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vforce)
+save i(vforce) xbench.xdut.nin xbench.xdut.g2
 tran 20n 150u
 let ipad = -i(vforce)
 wrdata settle.txt ipad
+
+* join error: g2 against nin as pre falls, and the line's move over the next microsecond
+meas tran nin_before find v(xbench.xdut.nin) at=27.99u
+meas tran g2_before find v(xbench.xdut.g2) at=27.99u
+meas tran nin_after find v(xbench.xdut.nin) at=29u
+let join_error_mv = 1000 * (g2_before - nin_before)
+let join_step_mv = 1000 * (nin_after - nin_before)
+print join_error_mv join_step_mv
 .endc
 .end

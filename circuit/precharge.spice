@@ -1,29 +1,109 @@
-* precharge: gate-line switch and PMOS voltage copier
+* precharge: gate-line join, PMOS voltage copier with its output switch, g2 hold, N4 gate boost
+* and pad hold
 
-.subckt precharge nin g2 pre_h preb_h vdd vss
+.subckt precharge nin g2 x g4 out cout follow pre_h preb_h en_h en_hb vdd vss
+
+* join control, high while en_h is high and pre_h is low
+* The pull-up is slow on purpose. The join must close only after the output switch has opened,
+* and the shifter drops pre_h in 10 to 20 ns while preb_h rises in 2 ns.
+xjoin_pa join_mid pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 ; about 0.3 us rise into the join gate
+xjoin_pc join_mid2 phold join_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 ; as xjoin_pa
+xjoin_pb join en_hb join_mid2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 ; as xjoin_pa
+xjoin_na join pre_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; opens the join within nanoseconds of pre_h
+xjoin_nb join en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; and of en_h falling
+xjoin_nc join phold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; and of phold rising
 
 * gate-line switch
-xjoin nin preb_h g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; minimum size, so its charge and leakage stay far below one 200 nA step of nin
+xjoin nin join g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; its channel charge takes back what the output switch leaves on g2
 
-* copier bias
-xoff biasp pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds the mirror off while pre_h is low
+* g2 hold while the port is off
+* With g2 at vss, N2 is off and the pad switch is stacked on it, which cuts the off-state leakage.
+xhold g2 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; long, so its leakage off stays far below 200 nA of line current
+
+* copier bias, on while en_h or pre_h is high
+* The copier stays biased for as long as the port is on. Its input gate sits on nin, and turning
+* the tail off moves that gate's channel charge onto the line.
+xoff_a off_mid pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; pulls the bias off only while both controls are low
+xoff_b biasp en_h off_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xoff_a
 xbias biasp biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; W/L 2.5 keeps the tail out of triode at 3.0 V
 rbias biasp rtop vss sky130_fd_pr__res_xhigh_po w=0.35 l=90 ; about 600 kohm, 2 uA at 3.0 V and 6 uA at 5.5 V
-xenable rtop pre_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; drops a few mV at the bias current
-xtail tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; twice the bias branch, for slew into 20 pF
+xenable_pre rtop pre_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; drops a few mV at the bias current
+xenable_en rtop en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; as xenable_pre
+xtail tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; four times the bias branch, one of which feeds the cascode bias
 
 * input pair in one well tied to the tail
-xplus mirror nin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=12 ad=36 as=42 pd=127.2 ps=148.4 ; 1200 um2 for about 0.35 mV of threshold sigma
-xminus g2 g2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=12 ad=36 as=42 pd=127.2 ps=148.4 ; same as xplus
+* The follower's feedback gate is its own port, joined to cout at the top, so that the copier
+* bench can open the loop there with a Tian probe.
+* PMOS cascodes hold both pair drains a fixed step below the tail. Without them the pair's drains
+* differ by the gap between the line and the load's gate voltage, which alone gave 1 mV of offset.
+xplus plus_drain nin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=12 ad=36 as=42 pd=127.2 ps=148.4 ; 1200 um2 in weak inversion, about 0.35 mV of threshold sigma
+xminus minus_drain follow tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=12 ad=36 as=42 pd=127.2 ps=148.4 ; same as xplus
+xpcas_a top pcas plus_drain tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 20, near weak inversion
+xpcas_b cout pcas minus_drain tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; same as xpcas_a
+xpcas_diode pcas pcas tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; W/L 1 at the bias current, about 0.3 V of drain room for the pair
+xpcas_sink pcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; copy of the cascode bias diode
 
-* load mirror
-xdiode mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; 400 um2 at low gm/Id, so its mismatch adds little to the offset
-xsink g2 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; same as xdiode
-xclear mirror preb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds xsink off while pre_h is low
+* cascoded load mirror
+* Both lower loads sit at the same drain voltage whatever the line level, so their output
+* conductance adds no systematic offset.
+xcas_a top vcas load_a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 20, about 0.1 V of saturation at the lowest line
+xcas_b cout vcas load_b vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; same as xcas_a
+xload_a load_a top vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=8 ad=24 as=30 pd=84.8 ps=106 ; 1600 um2 at about 0.2 V of overdrive, so its share of the random offset stays small
+xload_b load_b top vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=8 ad=24 as=30 pd=84.8 ps=106 ; same as xload_a
+xclear_a top preb_h clear_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds the loads off while the copier is off
+xclear_b clear_mid en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xclear_a
+
+* cascode bias
+xcas_src vcas biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; copy of the bias current
+xcas_diode vcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; sets vcas about 0.3 V above the cascodes' own gate-source voltage
+
+* output node compensation
+xcomp cout vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 ; about 8 pF, holds the crossover below the load mirror pole while the output switch is open
+
+* output switch, closed while pre_h and en_h are high
+xout_en cout en_h out_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; stays on through the handover
+xout_pre out_mid pre_h g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; opens first at the end of pre
+xout_hold out_mid phold g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; closed while phold is high, as xout_pre in the pre window
+
+* pad hold (phold)
+* While the pad is forced below the window, as to 0 V, out falls with it, x follows and N2 falls
+* into triode. phold then holds the line as in the pre window: join open and the copier driving
+* g2, so that the charge that N2's gate gives back as x recovers lands on the copier and not on
+* N1's 200 nA. When out comes back, det falls through its sink, which holds phold for a further
+* 3 to 5 us while the boost refills the N4 gate and x recovers, and the line is then handed over
+* as at the end of pre.
+* out, not x, is sensed: in regulation x sits within some 70 mV of the line level, which a
+* trial comparator on x crossed at fs_cold_hv above 14 uA and latched the join open there,
+* while out stays above 1.7 V inside the pad window.
+xsense_n sensed out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips with out near the NMOS threshold, 0.7 V or more below the window
+xsense_src sensed biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the bias current
+xsense_off sensed en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; sensed low while the port is off
+xsinv_p sensedb sensed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
+xsinv_n sensedb sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
+xdet_up det sensedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; charges det within nanoseconds of out falling
+xdet_sink det vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; about a tenth of the bias current, 0.2 to 0.6 uA
+xdet_reset det en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
+xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, falls to the inverter's trip in 5 to 13 us
+xphinv_src pholdb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the bias current, so det trips near the NMOS threshold
+xphinv_off pholdb en_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds pholdb high while the port is off and the bias with it
+xphinv_n pholdb det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; input of the current-loaded inverter
+xphbuf_p phold pholdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; drives the join control and xout_hold
+xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xphbuf_p
+
+* N4 gate boost
+* A pair compares x with the copier's output. While x sits below the line level, N4 is short of
+* gate drive and the pair pours its tail current into g4, which P2's Iin/4 alone would take tens of
+* microseconds to do at 200 nA. In regulation the pair is nearly balanced and stays on, so nothing
+* switches at the end of pre.
+xboost_tail boost_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; copy of the bias current, 2 to 6 uA
+xboost_x g4 x boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; W/L 0.125, 160 times weaker than xboost_ref
+xboost_ref vss cout boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; takes the tail until x is about 0.2 V below the line level
 
 * estimated wires
 cwire_tail tail vss 40f
-cwire_mirror mirror vss 30f
+cwire_top top vss 30f
+cwire_pcas pcas vss 20f
+cwire_cout cout vss 30f
 cwire_biasp biasp vss 30f
 cwire_rtop rtop vss 10f
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any transistor was drawn, by working concrete cases through it by hand. Each fault that could be shown is a row below, with the fix taken and the test that now covers it. Figures come from ``signoff run signoff/jura_probe.toml`` over the four corners unless the row names another run. A row that is still missed stands in ``signoff/pending`` with its figure.
+Rows 1 to 8 come from concrete cases worked through the plan's equations before any transistor was drawn. Rows 9 to 15 come from simulations of the first transistors, and rows S1 to S3 from a second review of the plan. Each fault that could be shown is a row below, with the fix taken and the test that now covers it. Figures come from the full run named in the README (``signoff run signoff/jura_probe.toml`` over the four corners, and ``signoff run signoff/drccm_core.toml`` for the core) unless the row names another run. A row that is still missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - high
      - Split gate line. N1 stays on nin, N2 and N5 move to g2, and the precharge block copies nin onto g2 during the pre window.
      - ``settling`` row at every corner. ``oppoint`` bench at 200 nA with the rows ``nin_cap_200n``, ``g2_cap_200n`` and ``line_tau_200n``.
-     - Settling still missed, 44.1 to 66.2 us (worst at ff_hot), because the copier kicks the line at the join. At ff_hot (125 C) nin alone is 2.98 pF, g2 alone 21.0 pF, gm of N1 2.85 uS and the joined line's tau 8.3 us. Open.
+     - Settling 8.0 to 8.7 us after the handover fix of row 9. nin alone 2.0 to 2.1 pF, g2 alone 21.8 to 23.8 pF, the joined line's tau 4.8 to 8.4 us, worst at ff_hot. Met.
    * - 2
      - Enabling the port onto a 200 nA channel after a long off time, nin has drooped and climbs on 200 nA alone (35 to 60 us).
      - high
      - The selected channel flows into N1 whatever en holds, en drives the pad switch only, and every enable goes through the pre window.
      - Project rows ``enable_settling`` (enable onto 200 nA) and ``pad_recovery`` (pad back from 0 V at 200 nA) at every corner.
-     - Missed. Enable 44.2 to 66.2 us and pad recovery 28.4 to 49.8 us, both worst at ff_hot, because only P2's Iin/4 recharges the N4 gate. Open.
+     - Met after the fixes of row 10: see there.
    * - 3
      - Gain sigma at 5 uA near 0.42% with the first unit size, so about one seed in twelve reads above 0.5%.
      - medium
      - Unit of W 76 um and L 14 um (1064 um2).
      - ``gain_mismatch`` row (30 samples), ``make mismatch300`` (300 samples, seed 7), and the ``n1_gm_over_id_5u`` row.
-     - 0.323% over CI's 30 samples and 0.341% over 300 samples (``signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed 7``). gm/Id of N1 at 5 uA is 12.1 /V at tt and 15.1 /V at fs_cold_hv. Met.
+     - 0.316% over CI's 30 samples and 0.339% over 300 samples on the extracted core (``signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed 7``). gm/Id of N1 at 5 uA is 12.1 /V at tt and 15.1 /V at fs_cold_hv. Met.
    * - 4
      - At ss_cold a W/L 10 series mux pair drops 0.16 to 0.2 V, and a break-before-make switch lets a 50 uA source ramp its 0.3 pF pin at about 170 V/us.
      - medium
      - One W/L 30 switch on each path with the same drop on the park path, and skewed shifter outputs (fast rise, slow fall) so each pair is make-before-break.
      - The ``function`` bench prints each selected pin's voltage and the drop at 50 uA. The ``mux_switch`` bench gives the rows ``mux_pin_step`` and ``mux_drop``.
-     - Drop 16.9 mV at ss_cold. The largest pin excursion is 355 mV at ss_cold, a 20 ns dip while both channels share nin during the overlap, with no pin left floating. Met.
+     - Drop 16.9 mV at ss_cold. The largest pin excursion is 362 mV at ss_cold, a 20 ns dip while both channels share nin during the overlap, with no pin left floating. Met.
    * - 5
      - With vddl absent both shifter pull-downs are off and the cross-coupled latch keeps any state, so the port can come up on.
      - medium
      - A vddl-absent detector in every shifter resets the latch, with a stack of long PMOS devices that draws about 0.26 uA while vddl is present.
      - ``vddl`` bench with the rows ``en_h_without_vddl`` (every corner), ``en_h_without_vddl_mismatch`` (30 samples at tt) and ``vddl_dropout``. The ``shifter`` bench repeats both cases on one shifter and holds its static current to the ``shifter_idle`` row.
-     - en_h stays under 22 uV at every corner and in all 30 samples. After vddl drops with the port on at 50 uA, Ipad falls to 15.5 nA at ff_hot. One shifter draws at most 259 nA (fs_cold_hv). Met.
+     - en_h stays under 42 uV at every corner and in all 30 samples. After vddl drops with the port on at 50 uA, Ipad falls to 13.0 nA or less (worst at ss_cold). One shifter draws at most 259 nA (fs_cold_hv). Met.
    * - 6
      - No run takes a key frame through to the pad, so a slip in the controller's channel order or en sense passes every row.
      - medium
@@ -60,6 +60,67 @@ The plan was reviewed before any transistor was drawn, by working concrete cases
      - low
      - The locked row states both ramps and a 100 us limit.
      - ``startup`` row at every corner.
-     - 38.1 to 46.4 us, worst at fs_cold_hv. Met.
+     - 33.8 to 38.9 us, worst at fs_cold_hv. Met.
 
-The review of the first transistors (its findings 9 to 15) is not in this table yet. Its failing rows (settling, enable, pad recovery and pad leakage) are listed in ``signoff/pending`` with their figures.
+   * - 9
+     - The copier kicks the joined line when its tail turns off at the end of pre: 22.6 mV at tt, settling 44 to 66 us.
+     - high
+     - The copier stays biased while en_h or pre_h is high and drives g2 through a series output switch that opens before the join closes. Its input pair is in weak inversion and both pair drains and both load drains are cascoded, so its offset does not follow the line level.
+     - ``settling`` row at every corner, with the join error and the line's step printed. Project row ``settling_mismatch`` (30 samples at tt).
+     - 8.0 to 8.7 us at the four corners. Join error 0.06 mV at tt and 0.40 mV at ff_hot (the design aimed at 0.2 mV). Over 30 samples 8.0 to 19.7 us. Met.
+   * - 10
+     - Enabling onto 200 nA and pad recovery leave the N4 gate to P2's 50 nA.
+     - high
+     - An always-biased boost pair in the precharge block pours the copier's bias current into g4 while x is below the line level. A pad hold (phold) senses out below the window and holds the line as in the pre window until some microseconds after out returns.
+     - Project rows ``enable_settling``, ``pad_recovery`` and ``pad_recovery_recommit`` at every corner.
+     - See the README's table for the figures of the run named there. Three attempts at pad recovery are in the design failures. Met.
+   * - 11
+     - Pad leakage 118 nA at ff_hot with 5.5 V on the pad.
+     - high
+     - g2 held low while en_h is low, so the pad switch is stacked on an off N2; primary diodes of two 1 x 25 um fingers each way.
+     - ``pad_leakage`` row; the leakage bench prints the switch's and the diodes' shares. The ``esd_strike`` row checks the smaller diodes.
+     - 8.1 nA at ff_hot: 5.6 nA through the switch and 2.5 nA through the diodes. Met.
+   * - 12
+     - The copier is a feedback amplifier with no stability figure.
+     - medium
+     - A Tian-probe bench of the copier as a follower into the g2 line.
+     - Project rows ``copier_pm_200n``, ``copier_pm_50u`` and ``copier_pm_idle`` (output switch open) at every corner.
+     - At least 71 deg, 82 deg and 61 deg, worst at fs_cold_hv, fs_cold_hv and ff_hot. Met.
+   * - 13
+     - CI's 30 mismatch samples read low against 300 with another seed.
+     - medium
+     - The unit area is kept and judged by a 300-sample run outside CI.
+     - ``make mismatch300`` (300 samples at tt, seed 7), written down in the README.
+     - 0.339% over 300 samples against CI's 0.316% over 30, on the extracted core (``make mismatch300``). Met.
+   * - 14
+     - One wildcard pending row hid every met spec row, so a regression could not fail CI.
+     - medium
+     - One pending row per unmet item.
+     - ``signoff/pending`` as CI prints it.
+     - Only the model, controller and flow rows and the parts not built yet are listed. Done.
+   * - 15
+     - Capacitance-only extraction cannot move the DC gain, so a drawn source-return resistance would pass unseen.
+     - medium
+     - The core is drawn with equal source straps and extracted with its wiring resistance; every bench of the models configuration simulates that netlist.
+     - ``core_gain`` row in ``signoff/drccm_core.toml``, with the layout fault ``n2_strap_on_ring``; every locked row on the extracted core.
+     - Core gain error at most 0.062% (fs_cold_hv). The strap fault reads 2.9 to 4.0% and is caught. Met.
+   * - S1
+     - (second review, case 1) The gain rows on a capacitance-only extraction cannot see a source-return resistance.
+     - medium
+     - As row 15.
+     - As row 15.
+     - Fixed: as row 15.
+   * - S2
+     - (second review, case 2) Enabling onto a 200 nA channel from a disabled port at ss_cold leaves g4 to P2's 50 nA for about 24 us.
+     - high
+     - The boost pair of row 10.
+     - ``enable_settling`` row (port off to on at 200 nA with the pre window) at every corner.
+     - Worst 15.1 us at ss_cold. Fixed.
+   * - S3
+     - (second review, case 3) No bench strikes the pad, and the clamp may not carry 1.3 A.
+     - high
+     - A strike bench: 100 pF through 1.5 kohm, +2 kV and -2 kV, to vss and to vdd, chip unpowered.
+     - Project row ``esd_strike`` (peak of vdd and of the inner node, 10 V) at every corner. The kit's cards are not rated for a strike, so the figure is an estimate.
+     - 6.1 V at ss_cold, 5.9 V or more at every corner. Fixed, as an estimate.
+
+Rows 9 to 15 are the review of the first transistors; rows S1 to S3 are cases 1 to 3 of the second review of the plan. Cases 4 and 5 of that review concern the model and the controller, which are not built yet; both parts stand in ``signoff/pending``.

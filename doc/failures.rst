@@ -1,6 +1,8 @@
 Design failures
 ===============
 
+Each note gives what failed, the run that showed it, its cause and the fix. Where a row took more than one attempt, each attempt is listed. "The full run" is ``signoff run signoff/jura_probe.toml`` on the tree that carried the change; "one bench" is ``signoff sim signoff/jura_probe.toml BENCH --corner CORNER``.
+
 Diode card residuals
 --------------------
 The kit's plain pd2nw and pw2nd diode cards carry about 1e-9 ohm of internal series resistance. With 250 um2 or more in one instance, the operating point left a KCL error of about 0.12 mA at the pad, and the mismatch bench read a gain of -2.3. The fix was the kit's _esd diode cards, which have no internal series node and a 1.1 ohm resistor outside it (``signoff sim signoff/jura_probe.toml mismatch --corner tt`` then read 10.001).
@@ -11,12 +13,46 @@ A single 2400 um clamp NMOS found no model, because the 5 V NMOS cards stop at 1
 
 Settling at 200 nA
 ------------------
-The settling row reads 44.1 to 66.2 us against 20 us, worst at ff_hot (``signoff run signoff/jura_probe.toml``). The copier brings g2 to within a few mV of nin during the pre window, but its tail collapses when pre falls and kicks the joined line (by 22.6 mV at tt in the run behind finding 9 of the design review of the first transistors). The 200 nA diode then settles the whole line, whose time constant is 6.8 us at tt and 8.3 us at ff_hot (``oppoint`` bench). The fix is to keep the copier biased through the handover, drive g2 through an output switch that opens before the join closes, and match the copier loads in drain voltage. This is the first recorded attempt, and the row stays in ``signoff/pending``.
+Row ``settling``, 20 us.
 
-Enable and pad recovery at 200 nA
----------------------------------
-Enabling onto a 200 nA channel takes 44.2 to 66.2 us, and recovery after the pad has been held at 0 V takes 28.4 to 49.8 us, both worst at ff_hot. In both cases node x overshoots, N3 empties the N4 gate, and only P2's Iin/4 of 50 nA refills it. The fix is a boost current into reg while pre_h is high. This is the first recorded attempt for both rows.
+1. First transistors: 44.1 to 66.2 us, worst at ff_hot (the full run). The copier's tail collapsed when pre fell and kicked the joined line by 22.6 mV at tt, and the 200 nA diode then settled the whole line (tau 6.8 us at tt, 8.3 us at ff_hot).
+2. Copier biased through the handover, an NMOS output switch, loads at W 40 L 20: the kick was gone, but the copier's systematic offset (1.4 mV at tt, 4.5 mV at ff_hot, loads near 1.0 V against an output near 0.55 to 0.71 V) set the row at 21 us at tt and 32 us at ff_hot.
+3. Offset first: the input pair moved to weak inversion (PMOS W 120 L 10), PMOS cascodes hold both pair drains at one step below the tail, and the NMOS loads are cascoded (W 80 L 20 under W 40 L 2 cascodes), so both load drains sit at one voltage whatever the line level. The output switch is two NMOS in series, on en_h and on pre_h, and the join control's pull-up is slow, so the output switch opens before the join closes. Settling now reads 8.0 to 8.7 us at the four corners (the full run). The join error (g2 less nin just before the join) is 0.06 mV at tt, 0.23 mV at ss_cold and 0.40 mV at ff_hot (``settling`` bench, one corner each). The systematic offset at ff_hot is therefore still twice the 0.2 mV that the copier was designed for; the row is met with it.
+
+Over 30 mismatch samples at tt the join error has a sigma of 0.64 mV, and settling spreads from 8.0 to 19.7 us, under the 20 us of the ``settling_mismatch`` row but with little margin: the copier's random offset, not its systematic one, now sets the tail of the distribution.
+
+Enable onto 200 nA
+------------------
+Row ``enable_settling``, 20 us.
+
+1. First transistors: 44.2 to 66.2 us, worst at ff_hot. x overshot, N3 emptied the N4 gate, and only P2's Iin/4 refilled it, on top of the join kick above.
+2. A boost current into reg gated by pre_h: the N4 gate recovered, but the boost switching off at the end of pre displaced x and kicked the line through N2's gate.
+3. The boost became a pair that is always biased with the copier: it compares x with the copier's output and pours its tail into g4 only while x sits well below the line, so nothing switches at the end of pre. The row now reads 8.0 to 15.1 us, worst at ss_cold (the full run). The pair lives in the precharge block rather than in the core, because it shares the copier's bias.
+
+Pad recovery
+------------
+Row ``pad_recovery``, 20 us: the pad is held at 0 V with the port on at 200 nA, then stepped to 2.3 V.
+
+1. First transistors: 28.4 to 49.8 us, worst at ff_hot: only P2's Iin/4 recharged the N4 gate.
+2. With the always-on boost pair of the enable fix: 25.4 to 43.2 us, worst at ff_hot. The N4 gate now recovers in about 2 us, but with the pad at 0 V x sits at 0 V, N2 is in triode, and as x comes back N2's gate charge kicks the joined line by about 90 mV, which N1 at 200 nA settles again with the line's 8 us time constant.
+3. Pad hold: while out is below the window, a sense inverter on out raises phold, which opens the join and closes the output switch, as in the pre window. The copier then holds g2 at nin, and N2's charge lands on the copier. A capacitor on det, discharged by a tenth of the bias current, holds phold for some microseconds after out returns, while the boost refills the N4 gate, and the line is then handed over as at the end of pre.
+
+   - A first cut sensed x against the copier's output. It met the row on the schematic, but in regulation x sits up to some 70 mV below the line level (fs_cold_hv, above 14 uA), where the comparator tripped, opened the join and latched there: the full run read gain_min 1.93 and pad_flatness 117%. Sensing out instead leaves 0.7 V or more of margin inside the window.
+   - With 0.45 pF on det, the schematic core met the row at all four corners (4.3 to 8.8 us, one bench at each corner on a scratch configuration that kept the core's schematic), but the extracted core read 31.1 us at ff_hot (the full run): its N4 gate recovers more slowly, and phold fell while g2 still sat 13 mV above nin. With 0.8 pF on det the extracted core reads 6.2 to 12.4 us, worst at ss_cold (the full run). At the cold corners phold now outlasts the pre window of the re-commit procedure, whose row reads 9.0 to 14.3 us, worst at fs_cold_hv.
+
+The datasheet's procedure of re-committing the frame after the pad has left the window is still measured as its own row, ``pad_recovery_recommit``.
 
 Pad leakage at ff_hot
 ---------------------
-With the port off and 5.5 V on the pad, leakage reads 118.5 nA against 20 nA at ff_hot. Finding 11 of the design review of the first transistors traced about 83 nA to the L 0.5 um pad switch (drain-induced barrier lowering) and about 35 nA to the primary diodes. The leakage bench does not split the shares yet. The fix is to hold g2 low while en_h is low, so the switch is stacked on an off N2, and to size the primary diodes no larger than a strike needs. This is the first recorded attempt.
+Row ``pad_leakage``, 20 nA, with 5.5 V on the pad and the port off.
+
+1. First transistors: 118.5 nA at ff_hot. About 83 nA went through the L 0.5 um pad switch (drain-induced barrier lowering), the rest through the primary diodes.
+2. g2 is held low while en_h is low, so the pad switch is stacked on an off N2, and the primary diodes are two 1 x 25 um fingers each way. The row now reads 8.1 nA at ff_hot, of which 5.6 nA is the switch's share and 2.5 nA the diodes' (``leakage`` bench, ff_hot). The kit's ESD diode cards drop the same 1.1 ohm per instance at high current whatever their size, so the strike bench cannot size a diode; the strike's peak stays at 6.1 V with these diodes (``strike`` bench).
+
+The g2 capacitance measurement
+------------------------------
+The ``oppoint`` bench first read g2 alone at 10 and 100 MHz. With the copier's 8 pF compensation behind the output switch, g2 read 25.1 pF at 10 MHz and 21.2 pF at 100 MHz, over the bench's 2% flatness check, so the bench printed no figure. With the extracted core the line's wiring resistance also spreads g2 above about 30 MHz, so g2 alone has no flat band. g2 is now the joined line less nin, both read at 1 and 10 kHz where they are flat.
+
+The planted N2 fault after extraction
+-------------------------------------
+The planted fault that put one N2 unit's gate on vss in the core's schematic stopped moving any figure once every bench simulated the extracted core, since the schematic is then only compared by LVS. That fault now runs in ``signoff/drccm_core.toml``, where LVS catches it, and the models configuration carries a new circuit fault in the steering mux (channel 0's park switch on the select line), which the ``gain_5u`` row catches.

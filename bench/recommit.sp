@@ -1,0 +1,29 @@
+JURA-PROBE pad recovery by the datasheet procedure, the frame re-committed once the pad is back in its window
+.include $ROOT/circuit/jura_probe.spice
+.include $ROOT/bench/lib/tester.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vsrc vsrc 0 5.5
+xbench vdd vddl vsrc pad ref0 ref1 0 0 en_in pre_in sel0_in sel1_in 0 0 probe_bench
+xtester pad force pad_tester
+vforce force 0 pwl(0 0 20u 0 20.1u 2.3)
+
+iref0 ref0 0 50u
+iref1 ref1 0 200n
+ven en_in 0 {vddl}
+vsel0 sel0_in 0 0
+vsel1 sel1_in 0 {vddl}
+vpre pre_in 0 pwl(0 0 21u 0 21.002u {vddl} 29u {vddl} 29.002u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vforce)
+tran 20n 150u
+let ipad = -i(vforce)
+wrdata settle.txt ipad
+.endc
+.end
