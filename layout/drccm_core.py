@@ -370,18 +370,12 @@ def draw(name="drccm_core"):
 
     # bias: N5 drain to the P gate bar
     n5 = units["n5"][0]
-    centre, half = n5.strip_centre(0), n5.strip_width / 2
-    n5_stub = (n5.x0 + 8.0, n5.x0 + 11.0)
-    n5.strip_via1(0, *n5_stub)
-    d.box("met2", n5_stub[0], bias_y[0], n5_stub[1], centre + half)
+    n5_stub = drain_stub(d, n5, bias_y[0])
     d.box("met2", p_bar[0], bias_y[0], n5_stub[1], bias_y[1])
     d.via1(p_bar[0], bias_y[0], p_bar[1], bias_y[1])
 
     # reg: N3 drain to the P2 drains
-    centre, half = n3.strip_centre(0), n3.strip_width / 2
-    n3_stub = (n3.x0 + 8.0, n3.x0 + 11.0)
-    n3.strip_via1(0, *n3_stub)
-    d.box("met2", n3_stub[0], reg_y[0], n3_stub[1], centre + half)
+    n3_stub = drain_stub(d, n3, reg_y[0])
     d.box("met3", p_spine[0], reg_y[0], n3_stub[1], reg_y[1])
     d.via2(n3_stub[0], reg_y[0], n3_stub[1], reg_y[1])
     d.via2(p_spine[0], reg_y[0], p_spine[1], reg_y[1])
@@ -391,6 +385,15 @@ def draw(name="drccm_core"):
     extent = d.cell.dbbox()
     d.box("hvi", extent.left - 0.5, extent.bottom - 0.5, extent.right + 0.5, extent.top + 0.5)
     return d
+
+
+def drain_stub(d, unit, y_low):
+    """A quarter unit's first drain strip, taken down in metal2 to y_low; returns the stub's x span."""
+    centre, half = unit.strip_centre(0), unit.strip_width / 2
+    stub = (unit.x0 + 8.0, unit.x0 + 11.0)
+    unit.strip_via1(0, *stub)
+    d.box("met2", stub[0], y_low, stub[1], centre + half)
+    return stub
 
 
 def main():
