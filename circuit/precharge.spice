@@ -3,7 +3,7 @@
 
 .subckt precharge nin g2 x g4 out cout follow pre_h preb_h en_h en_hb vdd vss
 
-* join control, high while en_h is high and pre_h is low
+* join control, high while en_h is high and pre_h and phold are low
 * The pull-up is slow on purpose. The join must close only after the output switch has opened,
 * and the shifter drops pre_h in 10 to 20 ns while preb_h rises in 2 ns.
 xjoin_pa join_mid pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 ; about 0.3 us rise into the join gate
