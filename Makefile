@@ -6,7 +6,7 @@ SEED300 ?= 7
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tt test pytest signoff pending mismatch300 layout layout-png
+.PHONY: all tt test pytest signoff pending mismatch300 layout layout-png logic-bench flow
 
 all: tt
 
@@ -46,3 +46,12 @@ mismatch300:
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m measure.crossings
+
+# test-entry controller in Icarus, on the RTL and the gate netlist
+logic-bench:
+	$(PYTHON) -m measure.logic_bench
+
+# test_entry through the stock OpenROAD flow at its slow and fast corners, work in build/flow
+flow:
+	logic/flow.sh build/flow
+	$(PYTHON) -m measure.flow build/flow

@@ -56,3 +56,10 @@ The ``oppoint`` bench first read g2 alone at 10 and 100 MHz. With the copier's 8
 The planted N2 fault after extraction
 -------------------------------------
 The planted fault that put one N2 unit's gate on vss in the core's schematic stopped moving any figure once every bench simulated the extracted core, since the schematic is then only compared by LVS. That fault now runs in ``signoff/drccm_core.toml``, where LVS catches it, and the models configuration carries a new circuit fault in the steering mux (channel 0's park switch on the select line), which the ``gain_5u`` row catches.
+
+Model fit
+---------
+Row ``model_agreement``, 0.3%, with the planted fault ``sense_source_on_out`` (the pad hold's sense current source wired to out, about 0.5 uA taken off the pad current).
+
+1. The first model had a constant offset current beside its leakage term, and its headroom term was free in sign and width. It met the row on the clean circuit (0.011% at tt), but it also fitted the planted fault: a negative headroom slope, a 2 V wide knee and a -0.75 uA offset brought the fault's error down to 0.277% at tt, under the limit (``signoff sim`` of the model bench at tt on a patched copy).
+2. The offset term is gone, since the architecture's equation has none and the clean circuit's offset is 0.3 to 0.5 nA (0.02% at 200 nA). The headroom term must grow with the input current and keep a knee of 0.01 to 0.5 V, and the leakage's activation energy stays between 0.55 and 1.4 eV. On the same transistor runs the clean fit then reads 0.022% and the fault 70% (the fit repeated on the runs' saved sweeps).

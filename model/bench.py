@@ -1,0 +1,153 @@
+"""Model bench: the whole transistor path at the corner, the model's fit, and their agreement."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import fit as model_fit
+from model.paths import ROOT, path_deck, read_sweep, run_deck
+
+# grid: the fit takes one part, the comparison every other point
+FIT_TEMPS_C = (-40.0, 40.0, 100.0, 125.0)
+CHECK_TEMPS_C = (-10.0, 27.0, 70.0, 115.0)
+FIT_CURRENTS = (100e-9, 200e-9, 500e-9, 2e-6, 10e-6, 30e-6, 70e-6)
+CHECK_CURRENTS = (300e-9, 1e-6, 5e-6, 20e-6, 50e-6)
+STRETCH_CURRENTS = (50e-9,)
+FIT_PADS = (1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 2.3, 2.8)
+PADS = tuple(np.round(np.arange(2.8, 1.1999, -0.05), 4))
+WINDOW = (1.8, 2.8)
+AGREEMENT = (200e-9, 50e-6)
+STRETCH = (50e-9, 70e-6)
+KELVIN = 273.15
+
+
+def on_grid(values, grid):
+    return np.isin(np.round(values, 12), np.round(np.asarray(grid), 12))
+
+
+def transistor_runs(folder: Path, header: str, netlist: str) -> np.ndarray:
+    """Rows of (temperature C, set current, pad voltage, pad current, input pin current)."""
+    currents = sorted(FIT_CURRENTS + CHECK_CURRENTS)
+    rows = []
+    for temp in FIT_TEMPS_C + CHECK_TEMPS_C:
+        stem = f"path_{temp:+.0f}C"
+        run_deck(path_deck(header, netlist, temp, currents, PADS, stem), folder, stem)
+        for index, current in enumerate(currents):
+            ipad, iin = read_sweep(folder / f"{stem}_{index}.txt", PADS)
+            for pad, a, b in zip(PADS, ipad, iin):
+                rows.append((temp, current, pad, a, b))
+    return np.array(rows)
+
+
+def model_deck(osdi: Path, params: dict, temp: float, points, stem: str) -> str:
+    """One model instance for each (input current, pad voltage) point, solved in one op."""
+    values = " ".join(f"{name}={value:.10e}" for name, value in params.items())
+    lines = [
+        "JURA-PROBE model at every point of the grid",
+        f".temp {temp:g}",
+        f".model probe_model jura_probe_model {values}",
+    ]
+    for index, (current, pad) in enumerate(points):
+        lines += [
+            f"iin{index} 0 in{index} dc {current:.8e}",
+            f"vpad{index} pad{index} 0 dc {pad:.4f}",
+            f"nprobe{index} in{index} pad{index} 0 probe_model",
+        ]
+    lines += [".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    for start in range(0, len(points), 40):
+        names = " ".join(f"i(vpad{k})" for k in range(start, min(start + 40, len(points))))
+        lines.append(f"wrdata {stem}_{start}.txt {names}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_runs(folder: Path, osdi: Path, params: dict, points_by_temp: dict) -> dict:
+    """Sinking pad current of the model at each temperature's points."""
+    results = {}
+    for temp, points in points_by_temp.items():
+        stem = f"model_{temp:+.0f}C"
+        run_deck(model_deck(osdi, params, temp, points, stem), folder, stem)
+        currents = []
+        for start in range(0, len(points), 40):
+            table = np.loadtxt(folder / f"{stem}_{start}.txt", skiprows=1, ndmin=2)
+            count = min(40, len(points) - start)
+            if table.shape != (1, 1 + count):
+                raise ValueError(f"{stem}_{start}.txt: expected one row of {1 + count} columns")
+            currents.extend(-table[0, 1:])
+        results[temp] = np.array(currents)
+    return results
+
+
+def compile_model(folder: Path) -> Path:
+    osdi = folder / "jura_probe.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model/jura_probe.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not osdi.exists():
+        raise RuntimeError(f"openvaf failed: {done.stdout}{done.stderr}")
+    return osdi
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+
+    data = transistor_runs(folder, header, netlist)
+    temp, setting, pad, ipad, iin = data.T
+    np.savetxt(folder / "path.txt", data, header="temp_c set_a pad_v ipad_a iin_a")
+
+    used = on_grid(temp, FIT_TEMPS_C) & on_grid(setting, FIT_CURRENTS) & on_grid(pad, FIT_PADS)
+    params, fit_pct = model_fit.fit(iin[used], pad[used], temp[used] + KELVIN, ipad[used])
+    (folder / "params.txt").write_text("".join(f"{k} = {v:.10e}\n" for k, v in params.items()))
+
+    # the model where the transistors ran, inside the window, and at the stretch currents
+    window = (pad >= WINDOW[0] - 1e-9) & (pad <= WINDOW[1] + 1e-9)
+    osdi = compile_model(folder)
+    points_by_temp = {}
+    for t in sorted(set(temp)):
+        here = window & (temp == t)
+        points = list(zip(iin[here], pad[here]))
+        points += [(current, p) for current in STRETCH_CURRENTS for p in PADS if WINDOW[0] <= p <= WINDOW[1]]
+        points_by_temp[t] = points
+    model = model_runs(folder, osdi, params, points_by_temp)
+
+    # agreement on points the fit did not use
+    compared_model, compared_ref, compared_70u = [], [], []
+    for t in sorted(set(temp)):
+        here = window & (temp == t)
+        count = int(here.sum())
+        unused = ~used[here]
+        inside = (setting[here] >= AGREEMENT[0]) & (setting[here] <= AGREEMENT[1])
+        compared_model.append(model[t][:count][unused & inside])
+        compared_ref.append(ipad[here][unused & inside])
+        compared_70u.append(np.abs(model[t][:count][unused] / ipad[here][unused] - 1))
+    err_pct = model_fit.gain_error_pct(np.concatenate(compared_model), np.concatenate(compared_ref))
+    err_70u_pct = float(100 * np.max(np.concatenate(compared_70u)))
+
+    # the model's own gain at the corner's temperature, 50 nA to 70 uA
+    stretch_temp = min(model, key=lambda t: abs(t - corner_temp))
+    if abs(stretch_temp - corner_temp) > 1e-6:
+        raise ValueError(f"the corner's temperature {corner_temp} C is not on the grid")
+    currents = np.array([p[0] for p in points_by_temp[stretch_temp]])
+    gain = model[stretch_temp] / currents
+    setting_at = np.concatenate([setting[window & (temp == stretch_temp)],
+                                 np.repeat(STRETCH_CURRENTS, len(model[stretch_temp]) - int((window & (temp == stretch_temp)).sum()) ) ])
+    inside = (setting_at >= STRETCH[0]) & (setting_at <= STRETCH[1])
+    stretch_pct = float(100 * np.max(np.abs(gain[inside] / model_fit.GAIN - 1)))
+
+    for name, value in params.items():
+        print(f"param_{name} = {value:.6e}")
+    print(f"fit_err_pct = {fit_pct:.5f}")
+    print(f"compared_points = {sum(len(x) for x in compared_ref)}")
+    print(f"err_70u_pct = {err_70u_pct:.5f}")
+    print(f"err_pct = {err_pct:.5f}")
+    print(f"stretch_err_pct = {stretch_pct:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
