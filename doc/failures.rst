@@ -62,4 +62,5 @@ Model fit
 Row ``model_agreement``, 0.3%, with the planted fault ``sense_source_on_out`` (the pad hold's sense current source wired to out, about 0.5 uA taken off the pad current).
 
 1. The first model had a constant offset current beside its leakage term, and its headroom term was free in sign and width. It met the row on the clean circuit (0.011% at tt), but it also fitted the planted fault: a negative headroom slope, a 2 V wide knee and a -0.75 uA offset brought the fault's error down to 0.277% at tt, under the limit (``signoff sim`` of the model bench at tt on a patched copy).
-2. The offset term is gone, since the architecture's equation has none and the clean circuit's offset is 0.3 to 0.5 nA (0.02% at 200 nA). The headroom term must grow with the input current and keep a knee of 0.01 to 0.5 V, and the leakage's activation energy stays between 0.55 and 1.4 eV. On the same transistor runs the clean fit then reads 0.022% and the fault 70% (the fit repeated on the runs' saved sweeps).
+2. The offset term is gone, since the architecture's equation has none and the clean circuit's offset is 0.3 to 0.5 nA (0.02% at 200 nA). The headroom term must grow with the input current and keep a knee of 0.01 to 0.5 V, and the leakage's activation energy stays between 0.55 and 1.4 eV. On the same transistor runs the clean fit then reads 0.022% and the fault 30% (the fit repeated on the runs' saved sweeps).
+3. At ff_hot the faulty path sources current at 100 nA, and the fit, which weighed each point by its own pad current, stopped on a negative value. The fit now weighs every point by ten times its input current, which stays defined, and the fault reads 47% there.

@@ -38,8 +38,8 @@ def gain_error_pct(ipad_model, ipad_ref):
     ref = np.asarray(ipad_ref, dtype=float)
     if model.shape != ref.shape or model.size == 0:
         raise ValueError("model and reference must be equal, non-empty arrays")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(ref))) or np.any(ref <= 0):
-        raise ValueError("currents must be finite and the reference positive")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(ref))) or np.any(ref == 0):
+        raise ValueError("currents must be finite and the reference non-zero")
     return float(100 * np.max(np.abs(model / ref - 1)))
 
 
@@ -49,14 +49,15 @@ def check_points(iin, vpad, temp_k, ipad):
         raise ValueError("fit data must be four equal, non-empty vectors")
     if not all(np.all(np.isfinite(a)) for a in arrays):
         raise ValueError("fit data hold a value that is not finite")
-    if np.any(arrays[0] <= 0) or np.any(arrays[3] <= 0) or np.any(arrays[2] <= 0):
-        raise ValueError("input current, pad current and temperature must be positive")
+    if np.any(arrays[0] <= 0) or np.any(arrays[2] <= 0):
+        raise ValueError("input current and temperature must be positive")
     return arrays
 
 
 def fit(iin, vpad, temp_k, ipad, iterations=60):
-    """Levenberg-Marquardt on the relative error of the pad current; returns the parameters
-    and the largest relative residual in percent."""
+    """Levenberg-Marquardt on the pad current's error relative to ten times the input, which stays
+    defined where a faulty path sources current; returns the parameters and the largest residual
+    in percent."""
     iin, vpad, temp_k, ipad = check_points(iin, vpad, temp_k, ipad)
     scale = np.array([SCALE[n] for n in NAMES])
     x = np.array([START[n] for n in NAMES]) / scale
@@ -65,7 +66,7 @@ def fit(iin, vpad, temp_k, ipad, iterations=60):
 
     def residual(x):
         params = dict(zip(NAMES, x * scale))
-        return pad_current(params, iin, vpad, temp_k) / ipad - 1
+        return (pad_current(params, iin, vpad, temp_k) - ipad) / (GAIN * iin)
 
     r = residual(x)
     cost = r @ r

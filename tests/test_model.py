@@ -54,6 +54,10 @@ def test_fit_recovers_known_parameters():
         assert params[name] == pytest.approx(TRUE[name], rel=0.05), name
 
 
+def test_gain_error_of_a_sourcing_path_is_large():
+    assert model_fit.gain_error_pct([1.0], [-1.0]) == pytest.approx(200.0)
+
+
 def test_gain_error_takes_the_worst_either_way():
     ref = np.array([1.0, 2.0, 4.0])
     assert model_fit.gain_error_pct([1.01, 1.96, 4.0], ref) == pytest.approx(2.0)
@@ -65,7 +69,7 @@ def test_gain_error_takes_the_worst_either_way():
     ([1.0, np.nan], [1.0, 1.0]),
     ([1.0], [1.0, 1.0]),
     ([], []),
-    ([1.0, 1.0], [1.0, -1.0]),
+    ([1.0, 1.0], [1.0, 0.0]),
 ])
 def test_gain_error_refuses_garbled_input(model, ref):
     with pytest.raises(ValueError):
