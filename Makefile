@@ -6,7 +6,7 @@ SEED300 ?= 7
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tt test pytest signoff pending mismatch300 layout layout-png logic-bench flow
+.PHONY: all tt test pytest signoff pending mismatch300 layout layout-png logic-bench flow logic-spice frames
 
 all: tt
 
@@ -55,3 +55,15 @@ logic-bench:
 flow:
 	logic/flow.sh build/flow
 	$(PYTHON) -m measure.flow build/flow
+
+# the synthesised controller on the kit's transistor-level cells, for the key-frame bench
+logic-spice:
+	OUT=build/logic yosys -q -c logic/synth.tcl
+	$(PYTHON) logic/netlist_to_spice.py build/logic/test_entry.json $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/test_entry.spice
+
+# the whole circuit driven by key frames through that controller at the four corners, outside CI
+FRAME_CORNERS := tt ss_cold fs_cold_hv ff_hot
+frames: logic-spice layout
+	@for corner in $(FRAME_CORNERS); do \
+	  signoff sim signoff/frames/frames.toml function_frames --corner $$corner --out build/signoff/frames_$$corner > build/frames_$$corner.log 2>&1 & \
+	done; wait; cat $(foreach corner,$(FRAME_CORNERS),build/frames_$(corner).log)

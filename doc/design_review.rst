@@ -46,9 +46,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 6
      - No run takes a key frame through to the pad, so a slip in the controller's channel order or en sense passes every row.
      - medium
-     - The controller clears its bit counter asynchronously on cs_n, and the function bench runs the synthesised controller on the kit's transistor-level cells.
-     - ``function`` row at every corner, driven by key frames through the synthesised controller, with a wrong-key frame after which the pad must be off. ``logic_bench`` (self-checking testbench, RTL and gates) with the planted fault ``key_compared_on_15_bits``. ``flow`` rows (sdi and cs_n constrained against sclk).
-     - See the README's table. Done.
+     - The controller clears its bit counter asynchronously on cs_n. A bench drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells.
+     - ``make frames`` (``bench/function_frames.sp``: four channel frames and a wrong-key frame, at the four corners), outside CI because it takes about 15 minutes a corner. In CI: ``logic_bench`` (self-checking testbench on the RTL and the gate netlist, a short frame with the clock stopped, a wrong key) with the planted fault ``key_compared_on_15_bits``, and the ``flow`` rows (sdi and cs_n constrained against sclk).
+     - The key-frame bench stands in ``signoff/pending`` as a part that CI does not run, with three attempts in the design failures. Its result is in the README. Open.
    * - 7
      - The shifters' worst corner is -40 C at 5.5 V with the slow NMOS and the fast PMOS, which the first corner set did not hold.
      - low
@@ -126,14 +126,14 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - S4
      - (second review, case 4) A model fitted at each corner's single temperature has no defined behaviour at other temperatures, and with constant terms it cannot show a loss of headroom at 70 uA and a low pad.
      - medium
-     - The model has a gain error linear in temperature, a headroom term that grows with the input current and falls with the pad voltage, and a leakage term with a junction's temperature law. The model bench fits it from transistor runs at four temperatures, up to 70 uA and down to a pad of 1.2 V, and compares it at other temperatures, currents and pad voltages.
+     - The model has a gain error linear in temperature, a headroom term that grows with the input current and falls with the pad voltage, and a leakage term with a junction's temperature law. The model bench fits it from transistor runs at four temperatures, up to 70 uA and down to a pad of 1.3 V, and compares it at other temperatures, currents and pad voltages.
      - ``model_agreement`` row at every corner; ``model_stretch`` printed; planted fault ``sense_source_on_out``.
-     - The transistor path holds its gain at 70 uA and 1.8 V at every corner; the copy starts to fall below about 1.5 V (see the datasheet's curves). Fixed.
+     - The transistor path holds its gain at 70 uA and 1.8 V at every corner; the copy starts to fall below about 1.6 V at 70 uA (see the datasheet's curves). Fixed.
    * - S5
      - (second review, case 5) Clocks after the 24th bit with cs_n still low could wrap the bit counter and turn the port off during the pre window.
      - medium
      - The bit count stops at 24 and every clock after it is ignored until cs_n rises.
-     - ``logic_bench``: 48 and more clocks after the 24th bit with cs_n low, on the RTL and the gate netlist. The function bench keeps sclk running through each pre window.
+     - ``logic_bench``: 48 and more clocks after the 24th bit with cs_n low, on the RTL and the gate netlist.
      - No failure. Fixed.
 
 Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan.

@@ -64,3 +64,12 @@ Row ``model_agreement``, 0.3%, with the planted fault ``sense_source_on_out`` (t
 1. The first model had a constant offset current beside its leakage term, and its headroom term was free in sign and width. It met the row on the clean circuit (0.011% at tt), but it also fitted the planted fault: a negative headroom slope, a 2 V wide knee and a -0.75 uA offset brought the fault's error down to 0.277% at tt, under the limit (``signoff sim`` of the model bench at tt on a patched copy).
 2. The offset term is gone, since the architecture's equation has none and the clean circuit's offset is 0.3 to 0.5 nA (0.02% at 200 nA). The headroom term must grow with the input current and keep a knee of 0.01 to 0.5 V, and the leakage's activation energy stays between 0.55 and 1.4 eV. On the same transistor runs the clean fit then reads 0.022% and the fault 30% (the fit repeated on the runs' saved sweeps).
 3. At ff_hot the faulty path sources current at 100 nA, and the fit, which weighed each point by its own pad current, stopped on a negative value. The fit now weighs every point by ten times its input current, which stays defined, and the fault reads 47% there.
+4. At fs_cold_hv, -40 C and 70 uA the copy falls off a cliff between a pad of 1.3 V and 1.2 V (gain 8.3 at 1.2 V), not along a soft knee. The headroom term then took a 28 mV knee to follow that one point, and the agreement inside the window fell to 0.19% (the whole run before this change). The fit now stops at a pad of 1.3 V, and the four corners read 0.015 to 0.021% on the same sweeps.
+
+Key frames on the transistor-level controller
+---------------------------------------------
+The function bench is meant to drive the port by key frames through the synthesised controller on the kit's transistor-level cells, at every corner. ``bench/function_frames.sp`` does so, with four channel frames and one frame with a wrong key bit.
+
+1. With the kit's cells as they are, a flip-flop's inner nodes carry no diffusion or wiring capacitance, and their charge falls below ngspice's charge tolerance, so the timestep control does not see them. A long step across a clock edge then left latches in wrong states. Tightening the tolerances over the whole run (trtol 1, chgtol 1e-15) resolved single edges, but the whole bench ran for over 25 minutes at tt and still committed no frame.
+2. Breakpoints for 2.25 ns after every tester edge, from sources that drive nothing, keep the steps short while the cells switch and leave the analog settling its long steps. The first frame committed, but in the second the bit count missed one clock edge and the frame was lost (tt, 8 minutes for the whole bench).
+3. Breakpoints every 0.5 ns for 10 ns after every tester edge: both frames of a two-frame trial committed at tt, and no clock edge was lost. The trial took 5.8 minutes for 21 us, so the whole bench takes about 15 minutes a corner, which would take CI past its 30 minutes beside the other benches. It runs as ``make frames`` at the four corners, and the locked function rows are judged in CI by the bench that drives the port's control pins. The result of ``make frames`` is in the README.

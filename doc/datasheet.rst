@@ -1,0 +1,186 @@
+JURA-PROBE datasheet
+====================
+
+JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
+
+Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core is drawn by a klayout.db script.
+
+Block diagram
+-------------
+
+::
+
+                 vddl domain (1.8 V)                        vdd domain (3.0 V to 5.5 V)
+  sclk, cs_n,  +------------+  en  ---> level_shifter --> en_h -----------------------------+
+  sdi, rst_n ->| test_entry |  pre ---> level_shifter --> pre_h -------------+              |
+               |  (keyed)   |  sel0..3 > level_shifter x4 --> sel_h, selb_h  |              |
+               +------------+                                  |             v              v
+  iin0..3 (sourced) -------------------------------------> steering_mux -nin-> precharge -g2-> drccm_core -out-> pad_switch -inner-> pad_esd --> pad
+                                                                                                            supply_clamp between vdd and vss
+
+Pins
+----
+
+The analog macro ``jura_probe`` (``circuit/jura_probe.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - analog supply, 3.0 V to 5.5 V
+   * - vddl
+     - supply
+     - logic supply of the level shifters' inputs, 1.62 V to 1.98 V
+   * - vss
+     - ground
+     - common ground
+   * - iin0 to iin3
+     - current in
+     - the four bias currents, sourced into the pin, 200 nA to 50 uA
+   * - en, pre, sel0 to sel3
+     - in (vddl)
+     - port enable, precharge window and one-hot channel select, from the controller
+   * - pad
+     - analog out
+     - sinking test current, ten times the selected input
+
+The controller ``test_entry`` (``logic/test_entry.sv``), on vddl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - sclk
+     - in
+     - serial clock from the tester, up to 10 MHz; data are taken on its rising edge
+   * - cs_n
+     - in
+     - frame select, active low; high clears the bit count and ends the pre window
+   * - sdi
+     - in
+     - serial data, MSB first
+   * - rst_n
+     - in
+     - asynchronous reset, active low, from the chip's power-on reset
+   * - en, pre, sel[3:0]
+     - out
+     - to the macro's en, pre and sel0 to sel3
+   * - vsense, range
+     - out
+     - reserved for the voltage-sense channel and the second gain range; held, not connected
+
+Operation
+---------
+
+After reset the port is off and no channel is selected: en and pre are low, every input current is parked in its dummy, and the port draws no static current from vdd. The en shifter also holds the pad switch off while vddl is absent.
+
+The tester sends a 24-bit frame while cs_n is low, MSB first: the 16-bit key ``0xB62D`` and then the command byte ``{en, 0, 0, 0, vsense, range, ch[1:0]}``. The 24th rising edge of sclk commits the frame. With the right key the controller loads en and the one-hot select of ch, and raises pre. With any other key it turns the port off and deselects every channel, and pre stays low. Clocks after the 24th bit are ignored until cs_n rises, so the tester can keep its clock running through the pre window. pre falls when cs_n rises.
+
+For example, the frame ``0xB62D82`` enables the port on channel 2, and ``0xB62D01`` selects channel 1 into the mirror with the pad switch open.
+
+A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until some microseconds after out returns.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` on this tree (table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd
+     - temperature
+     - vddl
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 5.0 V
+     - 27 C
+     - 1.8 V
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - 1.62 V
+     - high
+   * - fs_cold_hv
+     - fs (slow NMOS, fast PMOS)
+     - 5.5 V
+     - -40 C
+     - 1.62 V
+     - high
+   * - ff_hot
+     - ff
+     - 5.5 V
+     - 125 C
+     - 1.98 V
+     - low
+
+.. include:: rows.rst
+
+Curves
+------
+
+.. figure:: gain_vs_current.png
+
+   Gain against input current at pad 2.3 V, each corner at its own temperature: the transistor path (points) and the fitted model (lines), from the model bench of the run above. The shaded band is the limit from 1 uA to 50 uA. The drop below 1 uA at ff_hot is the on-state leakage at 125 C.
+
+.. figure:: gain_vs_pad.png
+
+   Gain against pad voltage at ss_cold and ff_hot, from the same runs. Inside the window (shaded) the gain moves by under 0.001%. The loss below about 1.6 V at 50 and 70 uA is the headroom of the output stack.
+
+.. figure:: settling.png
+
+   Pad current after a channel switch from 50 uA to 200 nA at 20 us, pre window of 8 us included, at the four corners (``settling`` bench of the run above).
+
+.. figure:: mismatch.png
+
+   Gain at 5 uA over 300 mismatch samples at tt (``make mismatch300``, seed 7).
+
+.. figure:: drccm_core_layout.png
+
+   The drawn DRCCM core: eleven mirror units in one common-centroid row with N1 at the centre, N3 and N5 at the same pitch, dummies at both ends, guard ring (``make layout-png``).
+
+Tester procedure
+----------------
+
+1. Power. Bring vdd up first, then vddl, with rst_n held low until vddl is up. The port stays off while vddl is absent or rst_n is low. A supply ramp of 20 us or slower does not trigger the supply clamp.
+2. Pad. Force the pad inside the window, 1.8 V to 2.8 V, before the port is enabled. The tester's source may sit anywhere from 0 V to vdd while the port is off.
+3. Frame. Drive cs_n low, then clock the 24 bits into sdi MSB first on the rising edges of sclk (change sdi and cs_n on the falling edges, up to 10 MHz). The key is ``0xB62D``, and the command byte is ``0x80 + ch`` to enable channel ch.
+4. Pre window. Keep cs_n low for at least 8 us after the 24th rising edge; the clock may keep running. Then raise cs_n.
+5. Read. Wait at least 20 us after the 24th rising edge before reading the pad current. Every settling row (channel switch, enable, pad recovery) is held to 20 us from its edge.
+6. Leakage. For currents near 200 nA at high temperature, read the pad once more with the port off (frame with en = 0, the same channel) at the same pad voltage, and subtract it. With the port off the pad leaks at most 20 nA from 0 V to vdd.
+7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off.
+8. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
+
+Model
+-----
+
+``model/jura_probe.va`` (OpenVAF) gives the sinking pad current of the whole path against the input current, the pad voltage and the temperature, for use where a transistor run is too long:
+
+.. math::
+
+   I_{pad} = \frac{10\,(1 + e_0 + e_1 (T - T_{nom}) + e_i I_{in})\,(1 + g\,(V_{pad} - 2.3\,\mathrm{V}))\,I_{in}}{1 + \exp\left((v_k + r_k I_{in} - V_{pad}) / v_h\right)} - i_l\,(1 + l_v (V_{pad} - 2.3\,\mathrm{V})) \left(\frac{T}{T_l}\right)^3 \exp\left(\frac{q E_a}{k}\left(\frac{1}{T_l} - \frac{1}{T}\right)\right)
+
+with T_nom 300.15 K and T_l 398.15 K. The first factor is the gain error e0(T) with its current dependence, the second the pad slope, the denominator the headroom loss, which grows with the input current and falls with the pad voltage, and the last term the on-state leakage with the law of a junction. The model bench (``python3 -m model.bench``, run by signoff at each corner) sweeps the whole transistor path from 100 nA to 70 uA, pad 1.3 V to 2.8 V and -40 C to 125 C at the corner's process and supply, fits the parameters on one part of that grid (-40, 40, 100 and 125 C; 100 nA, 200 nA, 500 nA, 2 uA, 10 uA, 30 uA and 70 uA; pad 1.3 V to 1.8 V, 2.3 V and 2.8 V) and compares the model with the transistors on every other point of the pad window (-10, 27, 70 and 115 C; 300 nA, 1, 5, 20 and 50 uA; the other pad voltages). Each corner's parameters are in its run folder (``params.txt``).
+
+Limits of use
+-------------
+
+The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, input currents of 200 nA to 50 uA and the pad between 1.8 V and 2.8 V. Between 50 nA and 70 uA the gain is given by the model alone (the stretch row). Below 1.8 V on the pad the copy holds to about 1.5 V at 70 uA and lower at smaller currents, but no row covers it. The pad must not go above vdd or below vss by more than a diode drop in operation. The port is a DC measurement path: its settling is specified at 20 us, and it is not meant to carry a signal. vsense and range are held by the controller but act on nothing yet.
+
+Open rows
+---------
+
+Every locked row is met. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is missed at ff_hot, where the on-state leakage of about 10 nA at 125 C is 2% of the pad current at 50 nA; it gates nothing. At the other corners it reads under 0.15%.
+
+The bench that drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells takes about 15 minutes a corner, so it runs outside CI (``make frames``) and stands in ``signoff/pending``. In CI the controller is held by its testbench and reset test on the RTL and the gate netlist, and the locked function rows by the bench that drives the port's control pins.
