@@ -61,9 +61,11 @@ logic-spice:
 	OUT=build/logic yosys -q -c logic/synth.tcl
 	$(PYTHON) logic/netlist_to_spice.py build/logic/test_entry.json $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/test_entry.spice
 
-# the whole circuit driven by key frames through that controller at the four corners, outside CI
-FRAME_CORNERS := tt ss_cold fs_cold_hv ff_hot
+# the whole circuit driven by key frames through that controller at the four corners, outside CI,
+# two corners at a time
 frames: logic-spice layout
-	@for corner in $(FRAME_CORNERS); do \
-	  signoff sim signoff/frames/frames.toml function_frames --corner $$corner --out build/signoff/frames_$$corner > build/frames_$$corner.log 2>&1 & \
-	done; wait; cat $(foreach corner,$(FRAME_CORNERS),build/frames_$(corner).log)
+	@for pair in "tt ss_cold" "fs_cold_hv ff_hot"; do \
+	  for corner in $$pair; do \
+	    signoff sim signoff/frames/frames.toml function_frames --corner $$corner --out build/signoff/frames_$$corner > build/frames_$$corner.log 2>&1 & \
+	  done; wait; \
+	done; cat build/frames_tt.log build/frames_ss_cold.log build/frames_fs_cold_hv.log build/frames_ff_hot.log

@@ -29,26 +29,32 @@ xdrive_cs cs_in cs_n vddl pin_driver
 xdrive_sdi sdi_in sdi vddl pin_driver
 xdrive_rst rst_in rst_n vddl pin_driver
 vreset rst_in 0 pwl(0 0 2u 0 2.002u {vddl})
-* breakpoints while reset releases, as in serial_frame
-vguardrst guard_rst 0 pulse(0 1 2u 0.125n 0.125n 0.125n 0.5n 20)
 vidle cs_in cs_frame0 {vddl}
 
 * A frame every 40 us from 5 us commits 2.35 us after its start and holds cs_n low for the 8 us
 * pre window. Channels 0 to 3 go in with en set, then channel 3 again under a key with bit 8 wrong
-* (B62D and B72D).
+* (B62D and B72D). The first frame clocks through its whole pre window to show that later clocks
+* change nothing. The others stop after one more byte, since the clocked controller and not the
+* analog path sets the run time.
 .param key = 46637
 .param wrong_key = 46893
-xframe0 sclk_in sclk_frame1 cs_frame0 cs_frame1 sdi_in sdi_frame1 serial_frame start=5u key={key} command=128 vhigh={vddl}
+xframe0 sclk_in sclk_frame1 cs_frame0 cs_frame1 sdi_in sdi_frame1 serial_frame start=5u key={key} command=128 clocks=79 vhigh={vddl}
 xframe1 sclk_frame1 sclk_frame2 cs_frame1 cs_frame2 sdi_frame1 sdi_frame2 serial_frame start=45u key={key} command=129 vhigh={vddl}
 xframe2 sclk_frame2 sclk_frame3 cs_frame2 cs_frame3 sdi_frame2 sdi_frame3 serial_frame start=85u key={key} command=130 vhigh={vddl}
 xframe3 sclk_frame3 sclk_frame4 cs_frame3 cs_frame4 sdi_frame3 sdi_frame4 serial_frame start=125u key={key} command=131 vhigh={vddl}
 xframe4 sclk_frame4 0 cs_frame4 0 sdi_frame4 0 serial_frame start=165u key={wrong_key} command=131 vhigh={vddl}
 
+* The kit's cells carry no diffusion or wiring capacitance, so a flop's inner nodes hold charges
+* below the default chgtol and escape the timestep control. A long step across a clock edge then
+* settles the latches in wrong states and the shift register loses bits. Both tolerances are
+* tightened to resolve every edge. KLU and bypass halve the run and leave the figures unchanged.
+.options trtol=1 chgtol=1e-15 klu bypass=1
+
 .control
 set num_threads=1
 save v(pad) i(vforce) i(v.xbench.vpin0) i(v.xbench.vpin1) i(v.xbench.vpin2) i(v.xbench.vpin3)
 save v(xbench.iin0) v(xbench.iin1) v(xbench.iin2) v(xbench.iin3) v(xbench.xdut.nin)
-tran 20n 187.5u
+tran 100n 197.5u
 let ipad = -i(vforce)
 
 * results, unset until measured
@@ -76,7 +82,9 @@ meas tran iin0 avg i(v.xbench.vpin0) from=40u to=44u
 meas tran iin1 avg i(v.xbench.vpin1) from=80u to=84u
 meas tran iin2 avg i(v.xbench.vpin2) from=120u to=124u
 meas tran iin3 avg i(v.xbench.vpin3) from=160u to=164u
-meas tran ioff avg ipad from=182.5u to=187.5u
+
+* pad current 25 to 30 us after the wrong key
+meas tran ioff avg ipad from=192.5u to=197.5u
 
 * pin voltage of each selected channel and its drop to nin
 meas tran pin0 avg v(xbench.iin0) from=40u to=44u
@@ -88,7 +96,7 @@ meas tran nin3 avg v(xbench.xdut.nin) from=160u to=164u
 compose measured values $&ipad0 $&ipad1 $&ipad2 $&ipad3 $&iin0 $&iin1 $&iin2 $&iin3 $&ioff $&pin0 $&pin1 $&pin2 $&pin3 $&nin3
 * A window past the end of the run reads 0 without an error, so the run must reach its end.
 let stop = vecmax(time)
-if vecmax(abs(measured)) < unset & stop > 187.4u
+if vecmax(abs(measured)) < unset & stop > 197.4u
   let err0 = abs(ipad0 / (10 * iin0) - 1)
   let err1 = abs(ipad1 / (10 * iin1) - 1)
   let err2 = abs(ipad2 / (10 * iin2) - 1)

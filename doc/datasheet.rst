@@ -89,7 +89,7 @@ A channel change or an enable is a two-step sequence. While pre is high the gate
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` on this tree (table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 9ec1611, whose circuits, benches and model are those of this tree (both SIGNOFF PASS; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
 
 .. list-table::
    :header-rows: 1

@@ -19,18 +19,16 @@ xdut vdd vddl 0 iin0 iin1 iin2 iin3 en pre sel0 sel1 sel2 sel3 pad jura_probe
 .func word_bit(word, n) {floor(word / pow(2, n)) - 2 * floor(word / pow(2, n + 1))}
 
 * One frame from start: cs_n low, then the 16-bit key and the command byte on sdi MSB first,
-* changing on the falling sclk edge, 24 clocks, and cs_n held low for hold (the pre window).
+* changing on the falling sclk edge. The clock goes on for clocks more edges with sdi high, so a bit
+* count that failed to stop at 24 would commit a wrong key, and cs_n rises after hold (the pre window).
 * Frames are stacked in series (top of one to bottom of the next), and cs_n needs vhigh added below.
-* The kit's cells carry no diffusion or wiring capacitance, so a flip-flop's inner nodes escape the
-* timestep control, and a long step after a clock edge leaves latches in wrong states. The guard
-* sources below only place breakpoints, and keep the steps short while the cells switch.
 .subckt serial_frame sclk_top sclk_bottom cs_top cs_bottom sdi_top sdi_bottom
-+ params: start=0 key=0 command=0 hold=8u vhigh=1.8 period=100n edge=2n dt=2n
++ params: start=0 key=0 command=0 clocks=8 hold=8u vhigh=1.8 period=100n edge=2n
 .param word = {key * 256 + command}
 .param bit_time = {period - edge}
 .param length = {24 * period + hold}
 vselect cs_top cs_bottom pulse(0 {-vhigh} {start - period / 2} {edge} {edge} {length + period / 2 - edge} {2 * length} 1)
-vclock sclk_top sclk_bottom pulse(0 {vhigh} {start + period / 2} {edge} {edge} {period / 2 - edge} {period} 24)
+vclock sclk_top sclk_bottom pulse(0 {vhigh} {start + period / 2} {edge} {edge} {period / 2 - edge} {period} {24 + clocks})
 vbit23 sdi_top s22 pulse(0 {vhigh * word_bit(word, 23)} {start} {edge} {edge} {bit_time} {length} 1)
 vbit22 s22 s21 pulse(0 {vhigh * word_bit(word, 22)} {start + 1 * period} {edge} {edge} {bit_time} {length} 1)
 vbit21 s21 s20 pulse(0 {vhigh * word_bit(word, 21)} {start + 2 * period} {edge} {edge} {bit_time} {length} 1)
@@ -57,15 +55,4 @@ vbit1 s1 s0 pulse(0 {vhigh * word_bit(word, 1)} {start + 22 * period} {edge} {ed
 vbit0 s0 tail pulse(0 {vhigh * word_bit(word, 0)} {start + 23 * period} {edge} {edge} {bit_time} {length} 1)
 vtail tail sdi_bottom pulse(0 {vhigh} {start + 24 * period} {edge} {edge} {hold - edge} {length} 1)
 
-* timestep guard: breakpoints every 0.5 ns for 10 ns after every tester edge
-vguard0 guard0 0 pulse(0 1 {start - period / 2 + 0 * dt} {dt / 4} {dt / 4} {dt / 4} {period / 2} 50)
-vguardcs0 guardcs0 0 pulse(0 1 {start + length + 0 * dt} {dt / 4} {dt / 4} {dt / 4} {period} 1)
-vguard1 guard1 0 pulse(0 1 {start - period / 2 + 1 * dt} {dt / 4} {dt / 4} {dt / 4} {period / 2} 50)
-vguardcs1 guardcs1 0 pulse(0 1 {start + length + 1 * dt} {dt / 4} {dt / 4} {dt / 4} {period} 1)
-vguard2 guard2 0 pulse(0 1 {start - period / 2 + 2 * dt} {dt / 4} {dt / 4} {dt / 4} {period / 2} 50)
-vguardcs2 guardcs2 0 pulse(0 1 {start + length + 2 * dt} {dt / 4} {dt / 4} {dt / 4} {period} 1)
-vguard3 guard3 0 pulse(0 1 {start - period / 2 + 3 * dt} {dt / 4} {dt / 4} {dt / 4} {period / 2} 50)
-vguardcs3 guardcs3 0 pulse(0 1 {start + length + 3 * dt} {dt / 4} {dt / 4} {dt / 4} {period} 1)
-vguard4 guard4 0 pulse(0 1 {start - period / 2 + 4 * dt} {dt / 4} {dt / 4} {dt / 4} {period / 2} 50)
-vguardcs4 guardcs4 0 pulse(0 1 {start + length + 4 * dt} {dt / 4} {dt / 4} {dt / 4} {period} 1)
 .ends serial_frame

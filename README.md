@@ -4,7 +4,7 @@ JURA-PROBE is an analog current test port for a battery power-management chip on
 
 ## Results
 
-Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `make test` runs them on this tree. The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
+Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit 9ec1611, whose circuits, benches and model are those of this tree (both SIGNOFF PASS, 28.7 minutes for the whole of CI on this 8-core machine). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
 
 <!-- rows written by doc/datasheet_table.py -->
 | row | limit | tt | ss_cold | fs_cold_hv | ff_hot | from | status |
@@ -15,16 +15,16 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | gain_max | at most 10.15 | 10.005 | 10.005 | 10.006 | 10.005 | transistors, extracted core | met |
 | gain_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 9.9523 | transistors, extracted core | met |
 | gain_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 9.9526 | transistors, extracted core | met |
-| pad_flatness | at most 0.5 % | 2.6629e-05 | 1.1623e-05 | 2.1267e-05 | 4.0049e-05 | transistors, extracted core | met |
+| pad_flatness | at most 0.5 % | 2.6637e-05 | 1.1607e-05 | 2.1263e-05 | 4.0088e-05 | transistors, extracted core | met |
 | gain_mismatch | at most 0.005 | 0.003162 |  |  |  | transistors, extracted core | met |
 | pad_leakage | at most 20 nA |  |  |  | 8.0797 | transistors, extracted core | met |
 | settling | at most 20 us | 8.031 | 8.065 | 8.027 | 8.723 | transistors, extracted core | met |
 | loop_pm_200n | at least 55 deg | 71.9 | 70.9 | 69.58 | 74.96 | transistors, extracted core | met |
 | loop_pm_50u | at least 55 deg | 72.62 | 75.28 | 72.23 | 73.2 | transistors, extracted core | met |
-| startup | at most 100 us | 35.97 | 34.86 | 38.86 | 33.84 | transistors, extracted core | met |
+| startup | at most 100 us | 35.97 | 34.86 | 38.86 | 33.92 | transistors, extracted core | met |
 | supply_current | at most 120 uA | 66.712 |  |  |  | transistors, extracted core | met |
-| model_agreement | at most 0.3 % | 0.02161 | 0.01928 | 0.19078 | 0.01556 | model | met |
-| model_stretch | at most 0.5 % | 0.06278 | 0.05716 | 0.13931 | 1.981 | model | missed (stretch, gates nothing) |
+| model_agreement | at most 0.3 % | 0.0209 | 0.01839 | 0.01975 | 0.01458 | model | met |
+| model_stretch | at most 0.5 % | 0.05998 | 0.05133 | 0.06754 | 1.9823 | model | missed (stretch, gates nothing) |
 | logic_bench | at most 0 | 0 |  |  |  | RTL and gates | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL and gates | met |
 | flow_violations | at most 0 | 0 |  |  |  | routed layout | met |
@@ -35,8 +35,8 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | pad_recovery | at most 20 us | 7.134 | 12.4 | 9.549 | 6.214 | transistors, extracted core | met |
 | en_h_without_vddl | at most 0.5 V | 2.5756e-05 | 1.9274e-05 | 1.9996e-05 | 4.1669e-05 | transistors, extracted core | met |
 | en_h_without_vddl_mismatch | at most 0.5 V | 2.5909e-05 |  |  |  | transistors, extracted core | met |
-| vddl_dropout | at most 20 nA | 12.515 | 12.991 | 8.8945 | 5.4411 | transistors, extracted core | met |
-| mux_pin_step | at most 500 mV | 271.69 | 361.77 | 256.25 | 277.88 | transistors, extracted core | met |
+| vddl_dropout | at most 20 nA | 12.515 | 12.991 | 8.8946 | 5.4411 | transistors, extracted core | met |
+| mux_pin_step | at most 500 mV | 271.7 | 361.77 | 256.25 | 277.89 | transistors, extracted core | met |
 | mux_drop | at most 50 mV | 7.0042 | 16.878 | 5.4793 | 8.3053 | transistors, extracted core | met |
 | n1_gm_over_id_5u | at most 19 1/V | 12.132 | 14.512 | 15.115 | 9.4886 | transistors, extracted core | met |
 | line_tau_200n | at most 9 us | 6.8724 | 4.7608 | 5.5237 | 8.4191 | transistors, extracted core | met |
@@ -56,7 +56,7 @@ The stretch row (gain within 0.5% from 50 nA to 70 uA, by the model) is missed a
 
 A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the unit area is judged by a longer run. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.339% on the extracted core.
 
-The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`; FRAMES_RESULT
+The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`. With the tolerances that resolve the cells' inner nodes (trtol 1, chgtol 1e-15) it read a worst gain error of 0.051% at tt and 0.049% at ss_cold, and 12.5 nA and 13.0 nA on the pad after the wrong key (`signoff sim signoff/frames/frames.toml function_frames --corner CORNER`).
 
 `make crossings` runs each block's shortest bench once at the pairings of process, temperature, supply and passives that the specification's ranges allow outside the four corners; its figures and failures are in `doc/crossings.rst`. The design review's cases are in `doc/design_review.rst`, and the design failures met so far, with each attempt, in `doc/failures.rst`.
 
