@@ -48,7 +48,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - The controller clears its bit counter asynchronously on cs_n. A bench drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells.
      - ``make frames`` (``bench/function_frames.sp``: four channel frames and a wrong-key frame, at the four corners), outside CI because it takes about 15 minutes a corner. In CI: ``logic_bench`` (self-checking testbench on the RTL and the gate netlist, a short frame with the clock stopped, a wrong key) with the planted fault ``key_compared_on_15_bits``, and the ``flow`` rows (sdi and cs_n constrained against sclk).
-     - The key-frame bench reads 0.051% at tt and 0.049% at ss_cold with the pad off after the wrong key (see the README). It stands in ``signoff/pending`` as a part that CI does not run, with three attempts in the design failures. Open in CI.
+     - The key-frame bench reads at most 0.062% (fs_cold_hv) over the four corners, with at most 13.0 nA on the pad after the wrong key (see the README). It stands in ``signoff/pending`` as a part that CI does not run, with three attempts in the design failures. Open in CI.
    * - 7
      - The shifters' worst corner is -40 C at 5.5 V with the slow NMOS and the fast PMOS, which the first corner set did not hold.
      - low

@@ -72,4 +72,4 @@ The function bench is meant to drive the port by key frames through the synthesi
 
 1. With the kit's cells as they are, a flip-flop's inner nodes carry no diffusion or wiring capacitance, and their charge falls below ngspice's charge tolerance, so the timestep control does not see them. A long step across a clock edge then left latches in wrong states. With trtol 1 alone the port never turned on (five shift bits lost), and with trtol 1 and chgtol 1e-15 over the whole run every frame committed, but a run that kept the serial clock running through every 8 us pre window passed signoff's 30 minutes.
 2. Breakpoints after every tester edge, from sources that drive nothing, were meant to keep the steps short only while the cells switch. With 2.25 ns of breakpoints the second frame lost a clock edge. With breakpoints every 0.5 ns for 10 ns after every edge, a two-frame trial committed both frames at tt, but the whole bench then committed no frame at tt and stopped at ss_cold with "timestep too small" (``make frames``), while fs_cold_hv and ff_hot passed.
-3. trtol 1 and chgtol 1e-15 with KLU and bypass, the serial clock running through the first pre window only and stopping one byte after the 24th bit in the others, and the pad read 25 to 30 us after the wrong key: 0.051% and 12.5 nA at tt, 0.049% and 13.0 nA at ss_cold, at about 15 minutes a corner. That would take CI past its 30 minutes beside the other benches (the whole of CI took 28.7 minutes without it), so the bench runs as ``make frames``, and the locked function rows are judged in CI by the bench that drives the port's control pins.
+3. trtol 1 and chgtol 1e-15 with KLU and bypass, the serial clock running through the first pre window only and stopping one byte after the 24th bit in the others, and the pad read 25 to 30 us after the wrong key: 0.051% and 12.5 nA at tt, 0.049% and 13.0 nA at ss_cold, 0.062% and 9.3 nA at fs_cold_hv, 0.049% and 5.9 nA at ff_hot, at about 15 minutes a corner. That would take CI past its 30 minutes beside the other benches (the whole of CI took 28.7 minutes without it), so the bench runs as ``make frames``, and the locked function rows are judged in CI by the bench that drives the port's control pins.

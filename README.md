@@ -56,7 +56,7 @@ The stretch row (gain within 0.5% from 50 nA to 70 uA, by the model) is missed a
 
 A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the unit area is judged by a longer run. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.339% on the extracted core.
 
-The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`. With the tolerances that resolve the cells' inner nodes (trtol 1, chgtol 1e-15) it read a worst gain error of 0.051% at tt and 0.049% at ss_cold, and 12.5 nA and 13.0 nA on the pad after the wrong key (`signoff sim signoff/frames/frames.toml function_frames --corner CORNER`).
+The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`. With the tolerances that resolve the cells' inner nodes (trtol 1, chgtol 1e-15) it read a worst gain error of 0.051% at tt, 0.049% at ss_cold, 0.062% at fs_cold_hv and 0.049% at ff_hot, and 12.5, 13.0, 9.3 and 5.9 nA on the pad after the wrong key (`signoff sim signoff/frames/frames.toml function_frames --corner CORNER`).
 
 `make crossings` runs each block's shortest bench once at the pairings of process, temperature, supply and passives that the specification's ranges allow outside the four corners; its figures and failures are in `doc/crossings.rst`. The design review's cases are in `doc/design_review.rst`, and the design failures met so far, with each attempt, in `doc/failures.rst`.
 
