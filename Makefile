@@ -3,17 +3,24 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl oppoint shifter mux_switch strike
 SEED300 ?= 7
+SEED100 ?= 11
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tt test pytest signoff pending mismatch300 layout layout-png logic-bench flow logic-spice frames
+.PHONY: all tt test pytest signoff pending mismatch300 settling100 layout layout-png logic-bench flow logic-spice frames
 
 all: tt
 
 # whole circuit at the typical corner, figures only
-tt:
+# A bench counts as run only when signoff exits 0 and the bench printed at least one figure.
+tt: layout
+	@mkdir -p build/tt
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/jura_probe.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+	  status=0; \
+	  signoff sim signoff/jura_probe.toml $$bench --corner tt --out build/tt/$$bench > build/tt/$$bench.log 2>&1 || status=$$?; \
+	  grep -v '^Not a sign-off' build/tt/$$bench.log; \
+	  if [ $$status -ne 0 ]; then echo "$$bench: signoff sim failed"; exit 1; fi; \
+	  grep -Eq "^$$bench tt: [A-Za-z0-9_]+=" build/tt/$$bench.log || { echo "$$bench: no figure printed"; exit 1; }; \
 	done
 
 test: pytest signoff
@@ -39,8 +46,12 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png
 
 # 300 mismatch samples at tt with a seed other than CI's, recorded in the README
-mismatch300:
+mismatch300: layout
 	signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed $(SEED300)
+
+# the settling case over 100 samples at tt with a seed other than CI's, recorded in the README
+settling100: layout
+	signoff sim signoff/jura_probe.toml settling --corner tt --samples 100 --seed $(SEED100)
 
 # each block's shortest bench once at the crossings outside the locked corners, written to doc/crossings.rst
 .PHONY: crossings

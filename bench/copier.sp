@@ -8,7 +8,7 @@ vpad pad 0 2.3
 * input through its real mux path, channel 0 selected
 xsource src ref vsrc input_source
 iref ref 0 200n
-xmux src 0 0 0 nin vdd 0 0 0 0 vdd vdd vdd 0 steering_mux
+xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 
 * pre window open: join open, the copier drives the g2 line through its output switch
 xprecharge nin g2 x g4 out cout follow pre_h preb_h vdd 0 vdd 0 precharge

@@ -8,7 +8,7 @@ vpad pad 0 1.8
 * input through its real mux path, channel 0 selected
 xsource src ref vsrc input_source
 iref ref 0 200n
-xmux src 0 0 0 nin vdd 0 0 0 0 vdd vdd vdd 0 steering_mux
+xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 
 * core with the precharge block idle and the pad switch on
 xprecharge nin g2 x reg out cout cout 0 vdd vdd 0 vdd 0 precharge

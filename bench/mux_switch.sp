@@ -29,7 +29,7 @@ xls1 in1 sel_h1 selb_h1 vdd vddl 0 level_shifter
 xls2 in2 sel_h2 selb_h2 vdd vddl 0 level_shifter
 xls3 in3 sel_h3 selb_h3 vdd vddl 0 level_shifter
 
-xmux iin0 iin1 iin2 iin3 nin sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 0 steering_mux
+xmux iin0 iin1 iin2 iin3 nin cout sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 vdd vdd 0 steering_mux
 
 * next stage: precharge with its window open, as at a channel switch, and the core into a held pad node
 xprecharge nin g2 x g4 out cout cout vdd 0 vdd 0 vdd 0 precharge

@@ -11,7 +11,7 @@ xshift_sel2 sel2 sel_h2 selb_h2 vdd vddl vss level_shifter
 xshift_sel3 sel3 sel_h3 selb_h3 vdd vddl vss level_shifter
 
 * current path
-xmux iin0 iin1 iin2 iin3 nin sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 vss steering_mux
+xmux iin0 iin1 iin2 iin3 nin cout sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 en_h vdd vss steering_mux
 xprecharge nin g2 x g4 out cout cout pre_h preb_h en_h en_hb vdd vss precharge
 xcore nin g2 x out g4 g4 vdd vss drccm_core
 xswitch out inner en_h vss pad_switch

@@ -31,23 +31,31 @@ xenable_pre rtop pre_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 
 xenable_en rtop en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; as xenable_pre
 xtail tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; four times the bias branch, one of which feeds the cascode bias
 
-* input pair in one well tied to the tail
+* input pair, well on vdd
+* The well sits on vdd, not on the tail. On the tail, the pair's whole gate capacitance coupled nin
+* to the tail, which follows the lower input, so a kick on cout late in the pre window pulled nin
+* 30 mV down and enabling onto 200 nA took 18.9 us at ss_cold. Both devices see the same body bias,
+* so the offset does not move, but the gate now loads nin, which sets the pair's area.
 * The follower's feedback gate is its own port, joined to cout at the top, so that the copier
 * bench can open the loop there with a Tian probe.
 * PMOS cascodes hold both pair drains a fixed step below the tail. Without them the pair's drains
 * differ by the gap between the line and the load's gate voltage, which alone gave 1 mV of offset.
-xplus plus_drain nin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=12 ad=36 as=42 pd=127.2 ps=148.4 ; 1200 um2 in weak inversion, about 0.35 mV of threshold sigma
-xminus minus_drain follow tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 nf=12 ad=36 as=42 pd=127.2 ps=148.4 ; same as xplus
-xpcas_a top pcas plus_drain tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 20, near weak inversion
-xpcas_b cout pcas minus_drain tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; same as xpcas_a
-xpcas_diode pcas pcas tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; W/L 1 at the bias current, about 0.3 V of drain room for the pair
+xplus plus_drain nin tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=340 l=10 nf=34 ad=102 as=108 pd=360.4 ps=381.6 ; 3400 um2 near weak inversion, about 0.21 mV of threshold sigma, nin under 4 pF at ss_cold
+xminus minus_drain follow tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=340 l=10 nf=34 ad=102 as=108 pd=360.4 ps=381.6 ; same as xplus
+xpcas_a top pcas plus_drain vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 20, near weak inversion
+xpcas_b cout pcas minus_drain vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; same as xpcas_a
+xpcas_diode pcas pcas tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; W/L 1 at the bias current, about 0.3 V of drain room for the pair
 xpcas_sink pcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; copy of the cascode bias diode
 
 * cascoded load mirror
 * Both lower loads sit at the same drain voltage whatever the line level, so their output
-* conductance adds no systematic offset.
-xcas_a top vcas load_a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 20, about 0.1 V of saturation at the lowest line
-xcas_b cout vcas load_b vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; same as xcas_a
+* conductance adds no systematic offset. They sit close to triode, though, so the cascodes'
+* threshold spread moves their currents, and the cascodes are given four times the area of W 40 L 2.
+* The loads stay at L 20, the longest length the kit's model is binned for. Wider loads at that
+* length gain in gm what they lose in threshold spread, so the wider pair's gm shrinks their share
+* of the offset instead.
+xcas_a top vcas load_a vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=8 ad=24 as=30 pd=84.8 ps=106 ; W/L 20 at 320 um2, about 0.1 V of saturation at the lowest line
+xcas_b cout vcas load_b vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=8 ad=24 as=30 pd=84.8 ps=106 ; same as xcas_a
 xload_a load_a top vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=8 ad=24 as=30 pd=84.8 ps=106 ; 1600 um2 at about 0.2 V of overdrive, so its share of the random offset stays small
 xload_b load_b top vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=8 ad=24 as=30 pd=84.8 ps=106 ; same as xload_a
 xclear_a top preb_h clear_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds the loads off while the copier is off
@@ -58,7 +66,9 @@ xcas_src vcas biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6
 xcas_diode vcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; sets vcas about 0.3 V above the cascodes' own gate-source voltage
 
 * output node compensation
-xcomp cout vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 ; about 8 pF, holds the crossover below the load mirror pole while the output switch is open
+* Scaled up with the pair's gm, which rises with its width, so that the idle loop's
+* crossover stays about where it was.
+xcomp cout vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 ; about 12.5 pF, holds the crossover below the load mirror pole while the output switch is open
 
 * output switch, closed while pre_h and en_h are high
 xout_en cout en_h out_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; stays on through the handover

@@ -1,31 +1,64 @@
-* Four-channel current steering into nin, with each deselected input parked in its own dummy
+* Four-channel current steering into nin through guarded switches, each deselected input parked in its own dummy
 
-.subckt steering_mux iin0 iin1 iin2 iin3 nin sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 vss
+.subckt steering_mux iin0 iin1 iin2 iin3 nin copy sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 en_h vdd vss
 
 * channel 0
-xsel0 iin0 sel_h0 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; W/L 30, under 50 mV at 50 uA with 0.4 V overdrive at ss_cold
-xpark0 iin0 selb_h0 park0 vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; same drop as the nin path
+* Each channel is drawn as one row of diffusion (park, park middle, pin, select middle, nin), and the
+* nin strip is shared with the neighbouring channel. Every node of the selected path then has a single
+* strip, because its junction leakage comes straight out of the input current.
+xsel_a0 iin0 sel_h0 sel_mid0 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; W/L 24, the pair drops 43 mV at 50 uA at ss_cold
+xsel_b0 sel_mid0 sel_h0 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as xsel_a0
+xguard_sel0 sel_mid0 selb_h0 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak on purpose, holds nanoamperes within microvolts and keeps the switching kick off the copier
+xpark_a0 iin0 selb_h0 park_mid0 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; same drop as the select path, so the pin keeps its level when parked
+xpark_b0 park_mid0 selb_h0 park0 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=3.48 pd=12.29 ps=24.58 ; as xpark_a0
+xguard_park0 park_mid0 sel_h0 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xguard_sel0
 xdummy0 park0 park0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38 l=7 nf=2 ad=11.4 as=22.8 pd=39.2 ps=78.4 ; N1's W/L at a quarter of its area, same V_GS as N1
 
 * channel 1
-xsel1 iin1 sel_h1 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; as channel 0
-xpark1 iin1 selb_h1 park1 vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; as channel 0
+xsel_a1 iin1 sel_h1 sel_mid1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xsel_b1 sel_mid1 sel_h1 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xguard_sel1 sel_mid1 selb_h1 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as channel 0
+xpark_a1 iin1 selb_h1 park_mid1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xpark_b1 park_mid1 selb_h1 park1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=3.48 pd=12.29 ps=24.58 ; as channel 0
+xguard_park1 park_mid1 sel_h1 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as channel 0
 xdummy1 park1 park1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38 l=7 nf=2 ad=11.4 as=22.8 pd=39.2 ps=78.4 ; as channel 0
 
 * channel 2
-xsel2 iin2 sel_h2 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; as channel 0
-xpark2 iin2 selb_h2 park2 vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; as channel 0
+xsel_a2 iin2 sel_h2 sel_mid2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xsel_b2 sel_mid2 sel_h2 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xguard_sel2 sel_mid2 selb_h2 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as channel 0
+xpark_a2 iin2 selb_h2 park_mid2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xpark_b2 park_mid2 selb_h2 park2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=3.48 pd=12.29 ps=24.58 ; as channel 0
+xguard_park2 park_mid2 sel_h2 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as channel 0
 xdummy2 park2 park2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38 l=7 nf=2 ad=11.4 as=22.8 pd=39.2 ps=78.4 ; as channel 0
 
 * channel 3
-xsel3 iin3 sel_h3 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; as channel 0
-xpark3 iin3 selb_h3 park3 vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.5 as=9 pd=16.2 ps=32.4 ; as channel 0
+xsel_a3 iin3 sel_h3 sel_mid3 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xsel_b3 sel_mid3 sel_h3 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xguard_sel3 sel_mid3 selb_h3 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as channel 0
+xpark_a3 iin3 selb_h3 park_mid3 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as channel 0
+xpark_b3 park_mid3 selb_h3 park3 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=3.48 pd=12.29 ps=24.58 ; as channel 0
+xguard_park3 park_mid3 sel_h3 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as channel 0
 xdummy3 park3 park3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38 l=7 nf=2 ad=11.4 as=22.8 pd=39.2 ps=78.4 ; as channel 0
+
+* guard line from the copier
+* The middle node of each open path is held at the copier's copy of nin, so the inner switch has almost
+* nothing across it and cannot leak by barrier lowering. The copier follows nin only while it is
+* biased, so the line is let go when the port is off.
+xguard_en copy en_h guard vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries the guards' few nanoamperes
+
+* junction balance
+* The n+ junctions on nin and on the selected path take about 0.42 nA out of the input at 125 C, and the
+* junctions on x (N2 drains, N4 sources) add about 2 nA at the pad, 0.2 nA at the input over the gain.
+* The reverse current of this p+ junction to vdd cancels the difference. It hardly depends on the
+* voltage across it, so it holds from 3.0 V to 5.5 V.
+xbalance nin vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=1.1 perim=4.2 ; about 49 pA per um of edge at 125 C, 0.2 nA
 
 * estimated wire
 cw_park0 park0 vss 5f
 cw_park1 park1 vss 5f
 cw_park2 park2 vss 5f
 cw_park3 park3 vss 5f
+cw_guard guard vss 10f
 
 .ends steering_mux

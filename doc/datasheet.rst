@@ -1,7 +1,7 @@
 JURA-PROBE datasheet
 ====================
 
-JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
+JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. Each of its paths is a guarded pair of switches whose middle node, while the path is open, is held at a copy of nin, so a deselected channel cannot drain the input. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
 
 Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core is drawn by a klayout.db script.
 
@@ -80,6 +80,8 @@ Operation
 
 After reset the port is off and no channel is selected: en and pre are low, every input current is parked in its dummy, and the port draws no static current from vdd. The en shifter also holds the pad switch off while vddl is absent.
 
+Each channel reaches nin through two switches in series and its dummy through two more. While the port is on, the middle node of every open pair is held at the copier's copy of nin by a weak guard switch, so the inner switch has almost no voltage across it and a quiet neighbour (an input at 0 A) cannot drain nin. A small p+ junction to vdd on nin returns what the n+ junctions of the selected path take, so the input loss stays within a few tens of picoamperes at every corner. With the port off the guard line is released.
+
 The tester sends a 24-bit frame while cs_n is low, MSB first: the 16-bit key ``0xB62D`` and then the command byte ``{en, 0, 0, 0, vsense, range, ch[1:0]}``. The 24th rising edge of sclk commits the frame. With the right key the controller loads en and the one-hot select of ch, and raises pre. With any other key it turns the port off and deselects every channel, and pre stays low. Clocks after the 24th bit are ignored until cs_n rises, so the tester can keep its clock running through the pre window. pre falls when cs_n rises.
 
 For example, the frame ``0xB62D82`` enables the port on channel 2, and ``0xB62D01`` selects channel 1 into the mirror with the pad switch open.
@@ -132,7 +134,7 @@ Curves
 
 .. figure:: gain_vs_current.png
 
-   Gain against input current at pad 2.3 V, each corner at its own temperature: the transistor path (points) and the fitted model (lines), from the model bench of the run above. The shaded band is the limit from 1 uA to 50 uA. The drop below 1 uA at ff_hot is the on-state leakage at 125 C.
+   Gain against input current at pad 2.3 V, each corner at its own temperature: the transistor path (points) and the fitted model (lines), from the model bench of the run above. The shaded band is the limit from 1 uA to 50 uA.
 
 .. figure:: gain_vs_pad.png
 
@@ -158,7 +160,7 @@ Tester procedure
 3. Frame. Drive cs_n low, then clock the 24 bits into sdi MSB first on the rising edges of sclk (change sdi and cs_n on the falling edges, up to 10 MHz). The key is ``0xB62D``, and the command byte is ``0x80 + ch`` to enable channel ch.
 4. Pre window. Keep cs_n low for at least 8 us after the 24th rising edge; the clock may keep running. Then raise cs_n.
 5. Read. Wait at least 20 us after the 24th rising edge before reading the pad current. Every settling row (channel switch, enable, pad recovery) is held to 20 us from its edge.
-6. Leakage. For currents near 200 nA at high temperature, read the pad once more with the port off (frame with en = 0, the same channel) at the same pad voltage, and subtract it. With the port off the pad leaks at most 20 nA from 0 V to vdd.
+6. Leakage. Do not subtract a port-off reading. With the port off the pad leaks up to 20 nA at 125 C through the open pad switch and the ESD diodes, but with the port on that path is not there: the pad side then adds under 0.1 nA. What the port loses at low currents is taken from the input, between the pin and N1, where no pad reading can see it, and the guarded steering holds it to the ``input_loss`` row (0.4 nA at most at 125 C). It is already inside every gain row.
 7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off.
 8. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
 
@@ -169,9 +171,9 @@ Model
 
 .. math::
 
-   I_{pad} = \frac{10\,(1 + e_0 + e_1 (T - T_{nom}) + e_i I_{in})\,(1 + g\,(V_{pad} - 2.3\,\mathrm{V}))\,I_{in}}{1 + \exp\left((v_k + r_k I_{in} - V_{pad}) / v_h\right)} - i_l\,(1 + l_v (V_{pad} - 2.3\,\mathrm{V})) \left(\frac{T}{T_l}\right)^3 \exp\left(\frac{q E_a}{k}\left(\frac{1}{T_l} - \frac{1}{T}\right)\right)
+   I_{pad} = \frac{10\,(1 + e_0 + e_1 (T - T_{nom}) + e_i I_{in})\,(1 + g\,(V_{pad} - 2.3\,\mathrm{V}))\,(I_{in} - I_{loss})}{1 + \exp\left((v_k + r_k I_{in} - V_{pad}) / v_h\right)}, \qquad I_{loss} = i_l \left(\frac{T}{T_l}\right)^3 \exp\left(\frac{q E_a}{k}\left(\frac{1}{T_l} - \frac{1}{T}\right)\right)
 
-with T_nom 300.15 K and T_l 398.15 K. The first factor is the gain error e0(T) with its current dependence, the second the pad slope, the denominator the headroom loss, which grows with the input current and falls with the pad voltage, and the last term the on-state leakage with the law of a junction. The model bench (``python3 -m model.bench``, run by signoff at each corner) sweeps the whole transistor path from 100 nA to 70 uA, pad 1.3 V to 2.8 V and -40 C to 125 C at the corner's process and supply, fits the parameters on one part of that grid (-40, 40, 100 and 125 C; 100 nA, 200 nA, 500 nA, 2 uA, 10 uA, 30 uA and 70 uA; pad 1.3 V to 1.8 V, 2.3 V and 2.8 V) and compares the model with the transistors on every other point of the pad window (-10, 27, 70 and 115 C; 300 nA, 1, 5, 20 and 50 uA; the other pad voltages). Each corner's parameters are in its run folder (``params.txt``).
+with T_nom 300.15 K and T_l 398.15 K. The first factor is the gain error e0(T) with its current dependence, the second the pad slope, the denominator the headroom loss, which grows with the input current and falls with the pad voltage, and I_loss the input loss ahead of N1 with the law of a junction. The input loss is taken before the gain, because it leaves nin and the selected path, not the pad. The model bench runs channel 0 with the other three channels quiet, where the loss would be largest. The model bench (``python3 -m model.bench``, run by signoff at each corner) sweeps the whole transistor path from 100 nA to 70 uA, pad 1.3 V to 2.8 V and -40 C to 125 C at the corner's process and supply, fits the parameters on one part of that grid (-40, 40, 100 and 125 C; 100 nA, 200 nA, 500 nA, 2 uA, 10 uA, 30 uA and 70 uA; pad 1.3 V to 1.8 V, 2.3 V and 2.8 V) and compares the model with the transistors on every other point of the pad window (-10, 27, 70 and 115 C; 300 nA, 1, 5, 20 and 50 uA; the other pad voltages). Each corner's parameters are in its run folder (``params.txt``).
 
 Limits of use
 -------------

@@ -135,5 +135,65 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - The bit count stops at 24 and every clock after it is ignored until cs_n rises.
      - ``logic_bench``: 48 and more clocks after the 24th bit with cs_n low, on the RTL and the gate netlist.
      - No failure. Fixed.
+   * - 16
+     - (later work) In the low range a drain switch on N1b, W 40 um L 2 um with its gate at 0 V, leaks 0.58 nA at ff_hot with 0.56 V across it, 1.2% of 50 nA, around N1a.
+     - high
+     - Switch N1b's gate, not its drain: a small long-channel NMOS joins it to nin for the gain of 10 and a pull-down holds it at vss for the gain of 100.
+     - The gain100 row at ff_hot on the extracted core, with the low-range bench printing the current into N1b.
+     - Open: the low range is not built yet.
+   * - 17
+     - Leakage at nin is not divided by the gain: at ff_hot and 50 nA the landed circuit lost 1.1 to 2.2 nA between the pin and N1, and under 0.1 nA at the pad, so the stretch row's miss was input loss, not pad leakage.
+     - high
+     - Guarded steering (row 21), single strips on the nodes of the selected path, and a pd2nw junction to vdd on nin sized from the simulated junction currents. The datasheet's procedure no longer subtracts a port-off reading.
+     - Project row ``input_loss`` in the gain bench at every corner; the gain bench at ss 125 C, ff 125 C 3.0 V and ff -40 C; ``model_stretch``.
+     - See row 21. The stretch row reads 0.096% at ff_hot from the model bench (``signoff sim signoff/jura_probe.toml model --corner ff_hot``), where it read 1.98%. Fixed.
+   * - 18
+     - The gain bench took 7 to 11 minutes a corner for 550 operating points on the extracted core, and CI 23.3 minutes, with the later work's rows still to come.
+     - medium
+     - Twelve currents from 1 uA to 50 uA, about 1.43 times apart, at the same pad steps, plus 200 nA, each with busy and quiet neighbours.
+     - CI's time on a clean clone, written in the README.
+     - The gain bench takes about 4.3 minutes a corner with both neighbour cases (``signoff sim signoff/jura_probe.toml gain --corner ff_hot``). CI's time is in the README. Fixed.
+   * - 19
+     - (later work) The shifters rise in about 2 ns and fall in 10 to 20 ns, so a voltage frame would close the voltage-sense gate before the pad switch opens, and the reverse on the way back.
+     - low
+     - An interlock after the shifters: the gate's enable is vsense_h, en_h reaches the pad switch gated by vsense_hb, and the tester reads at 0 A before a voltage frame.
+     - A mode-change bench printing the current into vsen through both changes.
+     - Open: the voltage-sense channel is not built yet.
+   * - 20
+     - (later work) A one-finger N1a cannot share drain strips inside a ten-finger unit, so it would differ from the N2 fingers.
+     - low
+     - Every mirror device as the same two-finger instance (W 7.6 um, L 14 um), N1a the centre pair of N1's unit.
+     - The core's LVS and the gain100 row on the extracted core.
+     - Open: the low range is not built yet.
+   * - 21
+     - A quiet neighbour drains nin at 125 C: at ff_hot with the other channels at 0 A the landed circuit read -1.02% at 200 nA and -4.16% at 50 nA, against -0.48% and -2.05% with them at 50 uA. A deselected L 0.5 um switch has a quiet pin near 0 V on one side and 0.6 V of nin on the other, and the selected channel's park switch leaks into its idle dummy.
+     - high
+     - Each path of every channel is two W 12 um switches in series, and the middle node of each open path is held at the copier's copy of nin by a weak guard switch, on only while en_h is high. The switches are no wider than the 50 mV drop row needs (43.5 mV at ss_cold). A pd2nw junction of 4.2 um perimeter on nin cancels the rest.
+     - The gain bench with the other channels at 50 uA and at 0 A: project rows ``gain_quiet_min``, ``gain_quiet_max``, ``gain_quiet_200n_min``, ``gain_quiet_200n_max`` and ``input_loss``, at every corner. ``mux_pin_step`` and ``mux_drop`` kept.
+     - Input loss 0.044, 0.021, 0.025 and 0.016 nA at tt, ss_cold, fs_cold_hv and ff_hot, the same with busy and quiet neighbours, and 0.019 to 0.035 nA at ss 125 C, ff 125 C 3.0 V and ff -40 C (``gain`` bench, one corner each). Fixed.
+   * - 22
+     - The core alone against a plain cascode mirror of the same N1, N2 and N4 units, ideal input, output 1.7 to 2.7 V: the plain cascode needs 2.64 V at its input at ss_cold and 50 uA against 1.26 V, and is 40 to 60 times less flat at 50 uA, yet its systematic gain error is smaller (0.0003% against 0.006 to 0.02%). The DRCCM's advantage on these units is compliance, not gain error.
+     - low
+     - None to the design. The datasheet is to show the comparison from a bench of our own, because it is the product's reason to exist.
+     - A comparison bench of the core against a plain cascode.
+     - Open: the comparison bench comes with the voltage-sense channel.
+   * - 23
+     - The README had the results table but no block diagram.
+     - low
+     - The README opens with what the IP is, its block diagram and its table.
+     - Read the README.
+     - Fixed.
+   * - 24
+     - Over 100 mismatch samples at tt with a seed other than CI's, the settling case took 8.0 to 21.5 us, with a join-error sigma of 0.54 mV where 0.3 mV was planned. CI's 30 samples read 19.65 us.
+     - medium
+     - The copier's input pair at 2.8 times its area (W 340 L 10) in a well on vdd rather than on the tail, so its gate capacitance no longer couples nin to the tail, its NMOS cascodes at four times their area, and 12.5 pF of compensation. Every other attempt is in the design failures.
+     - ``settling_mismatch`` in CI (30 samples at tt), and ``make settling100`` (100 samples at tt, seed 11).
+     - See the README for both runs. Fixed.
+   * - 25
+     - On a fresh clone ``make`` printed "there is no file build/gds/drccm_core.gds" for every bench and exited 0.
+     - medium
+     - The tt target draws the core first and fails when signoff fails or a bench prints no figure.
+     - A fresh clone, ``make``.
+     - One figure line per bench. Fixed.
 
-Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan.
+Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 25 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel).

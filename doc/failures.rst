@@ -21,6 +21,19 @@ Row ``settling``, 20 us.
 
 Over 30 mismatch samples at tt the join error has a sigma of 0.64 mV, and settling spreads from 8.0 to 19.7 us, under the 20 us of the ``settling_mismatch`` row but with little margin: the copier's random offset, not its systematic one, now sets the tail of the distribution.
 
+Copier offset over mismatch
+---------------------------
+Row ``settling_mismatch``, 20 us over 30 samples at tt, and a join-error sigma of at most 0.35 mV over 100 samples (``make settling100``, seed 11). Before this change the 100-sample run read 8.0 to 21.5 us with a join-error sigma of 0.54 mV, one sample past 20 us. A 1 mV step on each device's gate, scaled by the kit's threshold spread, split the random offset into the pair's 0.49 mV, the loads' 0.21 mV and the NMOS cascodes' 0.16 mV (the loads sit close to triode, so the cascodes' threshold moves their current). This estimate matched the sample runs within 0.01 mV and was used to screen every attempt below.
+
+1. Loads at L 50 um: the kit's NMOS cards stop at L 20 um, so every sample failed.
+2. Loads widened to W 200 L 20 with a 2.5 times pair: 0.343 mV against 0.355 mV with the old loads. At L 20 a wider load gains in gm what it loses in threshold spread.
+3. Loads stacked as two W 100 L 20 in series: about 0.30 mV, but ``copier_pm_200n`` fell to 48.8 deg at tt, because the mirror's doublet moved down to the crossover. Two W 40 L 20 in series kept the area but ran out of headroom under the output at ff_hot (41 mV of systematic offset).
+4. A pair of four times the area with the old cascodes: ``copier_pm_idle`` 54.9 deg at tt. With the cascodes at four times their area and 12.5 pF of compensation, ``copier_pm_200n`` read 56.0 deg at fs_cold_hv, too little margin.
+5. A pair of W 380, the cascodes at four times their area and 8 pF in series with a 6.2 kohm res_high_po (a zero near 3 MHz): the idle margin came back to 65.7 deg or more, but ``enable_settling`` read 32.9 us at ss_cold. In the enable case x collapses and g4 kicks late in the pre window, and the wide pair's gate and well capacitance pull nin about 30 mV under its final value, which has not recovered when pre falls. With 10.4 pF it read 30.4 us and with 12.8 pF 23.0 us.
+6. The pair at W 420 L 10 (4200 um2), the NMOS cascodes at W 80 L 4 (four times their area, same W/L), the loads as they were and 12.5 pF of compensation: a join-error sigma of 0.30 mV over 100 samples (seed 11) and every row met on the landed mux, but with less margin. ``copier_pm_200n`` read 57.6 deg at fs_cold_hv, ``pad_recovery`` 18.1 us at ff_hot (it read 6.2 us), and ``settling`` 15.6 us at ss_cold. With the guarded mux beside it, ``enable_settling`` read 18.9 us at ss_cold, and 22.4 us or 28.5 us with the guard line held off or held on throughout (``enable`` bench at ss_cold on scratch copies), so the row sat on an edge that any small change moved.
+7. The cause was the pair's well, which was tied to the tail. In weak inversion most of the gate capacitance goes to the body, so the whole 4200 um2 coupled nin to the tail, and the tail follows the lower input. When x collapses late in the enable window, g2 and cout are kicked down, the tail follows cout and pulls nin about 30 mV under its final value, and nin has not recovered when pre falls. With the well on vdd the same design enabled in 8.1 us at ss_cold, but the gate capacitance then loads nin, which read 4.19 pF at ss_cold against the 4 pF of the ``nin_cap_200n`` row (``oppoint`` bench).
+8. Kept: the well on vdd and the pair at W 340 L 10 (3400 um2), with the cascodes and compensation of attempt 6. nin reads 3.78 pF at ss_cold, and CI's 30 samples read a join-error sigma of 0.307 mV (0.326 mV at W 300, 0.277 mV at W 420, all with the well on vdd; ``settling`` bench at tt). The figures at each corner are in the README's table and the 100-sample run beside it.
+
 Enable onto 200 nA
 ------------------
 Row ``enable_settling``, 20 us.
@@ -41,6 +54,14 @@ Row ``pad_recovery``, 20 us: the pad is held at 0 V with the port on at 200 nA, 
    - With 0.45 pF on det, the schematic core met the row at all four corners (4.3 to 8.8 us, one bench at each corner on a scratch configuration that kept the core's schematic), but the extracted core read 31.1 us at ff_hot (the full run): its N4 gate recovers more slowly, and phold fell while g2 still sat 13 mV above nin. With 0.8 pF on det the extracted core reads 6.2 to 12.4 us, worst at ss_cold (the full run). At the cold corners phold now outlasts the pre window of the re-commit procedure, whose row reads 9.0 to 14.3 us, worst at fs_cold_hv.
 
 The datasheet's procedure of re-committing the frame after the pad has left the window is still measured as its own row, ``pad_recovery_recommit``.
+
+Input loss at low currents
+--------------------------
+Row ``input_loss``, 0.4 nA, with the rows ``gain_quiet_min``, ``gain_quiet_max``, ``gain_quiet_200n_min`` and ``gain_quiet_200n_max``. Current that leaves nin, or the selected path ahead of it, is not divided by the mirror's gain, so it sets the floor of the low currents.
+
+1. Landed mux (one L 0.5 um NMOS of W/L 30 on each path): the gain bench read an input loss of 0.98 nA at 200 nA and 1.03 nA at 50 nA at ff_hot with the other channels at 50 uA, and 2.02 and 2.07 nA with them quiet (``gain`` bench, ff_hot, on the tree before the change). A deselected switch has a quiet pin near 0 V on one side and about 0.6 V of nin on the other, so its short channel leaks by barrier lowering, and the selected channel's own park switch leaks the same way into its idle dummy. The locked 200 nA rows still held (gain 9.898 with quiet neighbours).
+2. Guarded switches: each path is two W 12 um switches in series, and the middle node of every open path is held at the copier's copy of nin through a weak switch, so the inner switch has almost nothing across it. A balance junction (pd2nw to vdd) on nin was first sized at 20 um of perimeter after a trial with W 30 um switches. With the narrower single-strip switches the n+ junctions on the selected path take only about 0.42 nA at 125 C, and the junctions on x add about 2 nA at the pad (0.21 nA referred to the input), so 20 um over-compensated to -0.72 nA at ff_hot.
+3. W 14 um switches dropped 37 mV at 50 uA at ss_cold, more width than the 50 mV row needs. With W 12 um switches (43.5 mV) and the balance junction cut to 4.2 um of perimeter, the loss reads 0.044, 0.021, 0.025 and 0.016 nA at tt, ss_cold, fs_cold_hv and ff_hot, equal with busy and quiet neighbours to 0.00001 nA, and 0.019, 0.024 and 0.035 nA at ss 125 C, ff 125 C 3.0 V and ff -40 C (``gain`` bench at each corner, the last three with ``--at``).
 
 Pad leakage at ff_hot
 ---------------------

@@ -7,15 +7,15 @@ GAIN = 10.0
 V_CENTRE = 2.3
 T_NOMINAL = 300.15
 T_LEAK = 398.15
-NAMES = ("e0", "e1", "ei", "g", "vk", "rk", "vh", "il", "lv", "ea")
+NAMES = ("e0", "e1", "ei", "g", "vk", "rk", "vh", "il", "ea")
 
 # typical size of each parameter, for the Jacobian's steps and the damping's scale
 SCALE = {"e0": 1e-3, "e1": 1e-5, "ei": 100.0, "g": 1e-4, "vk": 0.1, "rk": 1e3, "vh": 0.02,
-         "il": 1e-9, "lv": 0.01, "ea": 0.1}
+         "il": 1e-10, "ea": 0.1}
 START = {"e0": 0.0, "e1": 0.0, "ei": 0.0, "g": 0.0, "vk": 1.0, "rk": 5e3, "vh": 0.1,
-         "il": 0.0, "lv": 0.0, "ea": 1.12}
+         "il": 0.0, "ea": 1.12}
 
-# The headroom loss must grow with the input current and stay a soft knee, and the leakage's
+# The headroom loss must grow with the input current and stay a soft knee, and the input loss's
 # activation energy stays between half the band gap (generation) and a little above it (diffusion),
 # so that neither term can stand in for an error of another shape.
 BOUNDS = {"rk": (0.0, np.inf), "vh": (0.01, 0.5), "ea": (0.55, 1.4)}
@@ -24,12 +24,11 @@ BOUNDS = {"rk": (0.0, np.inf), "vh": (0.01, 0.5), "ea": (0.55, 1.4)}
 def pad_current(params: dict, iin, vpad, temp_k):
     """Sinking pad current, the same equations as model/jura_probe.va."""
     iin, vpad, temp_k = (np.asarray(x, dtype=float) for x in (iin, vpad, temp_k))
+    law = (temp_k / T_LEAK) ** 3 * np.exp(params["ea"] / BOLTZMANN_EV * (1 / T_LEAK - 1 / temp_k))
+    loss = params["il"] * law
     error = params["e0"] + params["e1"] * (temp_k - T_NOMINAL) + params["ei"] * iin
     headroom = 1 + np.exp(np.minimum((params["vk"] + params["rk"] * iin - vpad) / params["vh"], 80))
-    copy = GAIN * (1 + error) * (1 + params["g"] * (vpad - V_CENTRE)) * iin / headroom
-    law = (temp_k / T_LEAK) ** 3 * np.exp(params["ea"] / BOLTZMANN_EV * (1 / T_LEAK - 1 / temp_k))
-    leak = -params["il"] * (1 + params["lv"] * (vpad - V_CENTRE)) * law
-    return copy + leak
+    return GAIN * (1 + error) * (1 + params["g"] * (vpad - V_CENTRE)) * (iin - loss) / headroom
 
 
 def gain_error_pct(ipad_model, ipad_ref):

@@ -10,7 +10,7 @@ module jura_probe_model(iin, pad, vss);
     // input sense: the input current returns to vss through rin
     parameter real rin = 1e3 from (0:inf);
 
-    // copy: 10 (1 + e0(T) + ei Iin)(1 + g (Vpad - vc)) Iin
+    // copy: 10 (1 + e0(T) + ei Iin)(1 + g (Vpad - vc)) (Iin - loss)
     parameter real gain = 10 from (0:inf);
     parameter real e0 = 0;
     parameter real e1 = 0;
@@ -24,13 +24,12 @@ module jura_probe_model(iin, pad, vss);
     parameter real rk = 0;
     parameter real vh = 0.1 from (0:inf);
 
-    // leakage out of the pad: il (1 + lv (Vpad - vc)) (T / tl)^3 exp(ea q / k (1 / tl - 1 / T))
+    // input loss ahead of N1: il (T / tl)^3 exp(ea q / k (1 / tl - 1 / T))
     parameter real il = 0;
-    parameter real lv = 0;
     parameter real ea = 1.12 from [0:inf);
     parameter real tl = 398.15 from (0:inf);
 
-    real t, vt_per_ev, current, vpad, error, copy, headroom, law, leak;
+    real t, vt_per_ev, current, vpad, error, copy, headroom, law, loss;
 
     analog begin
         t = $temperature;
@@ -38,14 +37,14 @@ module jura_probe_model(iin, pad, vss);
         current = V(iin, vss) / rin;
         vpad = V(pad, vss);
 
+        law = pow(t / tl, 3) * limexp(ea / vt_per_ev * (1 / tl - 1 / t));
+        loss = il * law;
+
         error = e0 + e1 * (t - tnom) + ei * current;
         headroom = 1 + limexp((vk + rk * current - vpad) / vh);
-        copy = gain * (1 + error) * (1 + g * (vpad - vc)) * current / headroom;
-
-        law = pow(t / tl, 3) * limexp(ea / vt_per_ev * (1 / tl - 1 / t));
-        leak = -il * (1 + lv * (vpad - vc)) * law;
+        copy = gain * (1 + error) * (1 + g * (vpad - vc)) * (current - loss) / headroom;
 
         I(iin, vss) <+ current;
-        I(pad, vss) <+ copy + leak;
+        I(pad, vss) <+ copy;
     end
 endmodule

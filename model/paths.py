@@ -26,8 +26,9 @@ def header_at(header: str, temp: float) -> str:
 
 
 def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str) -> str:
-    """Pad current and input pin current of channel 0, the pad swept down from the top of
-    the window for each input current, so that every sweep starts in regulation."""
+    """Pad current and input pin current of channel 0 with the other channels quiet, the pad
+    swept down from the top of the window for each input current, so that every sweep starts
+    in regulation."""
     step = pads[0] - pads[1]
     lines = [
         "JURA-PROBE whole path for the model fit",
@@ -39,9 +40,12 @@ def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str)
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vsrc vsrc 0 5.5",
-        "xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 probe_bench",
+        "xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 probe_bench",
         "vpad pad 0 2.3",
         "iref0 ref0 0 1u",
+        "iref1 ref1 0 0",
+        "iref2 ref2 0 0",
+        "iref3 ref3 0 0",
         "ven en_in 0 {vddl}",
         "vpre pre_in 0 0",
         "vsel0 sel0_in 0 {vddl}",

@@ -9,9 +9,9 @@ from model.bench import compile_model, model_deck
 from model.paths import header_at, read_sweep
 
 QUIET = {"e0": 0.0, "e1": 0.0, "ei": 0.0, "g": 0.0, "vk": -10.0, "rk": 0.0, "vh": 0.1,
-         "il": 0.0, "lv": 0.0, "ea": 1.12}
+         "il": 0.0, "ea": 1.12}
 TRUE = {"e0": 2.5e-3, "e1": 1.5e-5, "ei": 90.0, "g": 3e-5, "vk": 0.9, "rk": 6e3, "vh": 0.09,
-        "il": 1.0e-8, "lv": 0.02, "ea": 1.25}
+        "il": 1.0e-9, "ea": 1.25}
 
 
 def grid():
@@ -27,13 +27,13 @@ def test_plain_copy_is_ten_times_the_input():
     assert np.allclose(ipad, [10e-6, 500e-6], rtol=1e-12)
 
 
-def test_pad_slope_and_leakage_signs():
+def test_pad_slope_and_input_loss_signs():
     params = dict(QUIET, g=1e-3, il=1e-9)
-    # at the leakage's reference temperature the law is one, and leakage leaves the pad
+    # at the loss's reference temperature the law is one, and the loss is taken from the input
     ipad = model_fit.pad_current(params, 1e-6, 2.8, model_fit.T_LEAK)
-    assert ipad == pytest.approx(10e-6 * (1 + 0.5e-3) - 1e-9, rel=1e-12)
+    assert ipad == pytest.approx(10 * (1 + 0.5e-3) * (1e-6 - 1e-9), rel=1e-12)
     colder = model_fit.pad_current(params, 1e-6, 2.8, model_fit.T_LEAK - 40)
-    assert 10e-6 * (1 + 0.5e-3) - colder < 0.1e-9
+    assert 10e-6 * (1 + 0.5e-3) - colder < 1e-9
 
 
 def test_headroom_takes_current_at_low_pad_and_high_input():

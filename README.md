@@ -1,6 +1,17 @@
 # JURA-PROBE
 
-JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. A keyed serial controller selects one of four internal bias currents, a 4:1 steering mux routes it, a dynamically regulated cascode current mirror (DRCCM) copies it at a gain of 10, and a series NMOS switch and an ESD path bring it to a pad. A production tester forces the pad between 1.8 V and 2.8 V and reads the sinking current. The datasheet, with the pins, the modes, the curves and the tester's procedure, is [doc/datasheet.rst](doc/datasheet.rst).
+JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. A keyed serial controller selects one of four internal bias currents, a 4:1 steering mux routes it through guarded switches, a dynamically regulated cascode current mirror (DRCCM) copies it at a gain of 10, and a series NMOS switch and an ESD path bring it to a pad. A production tester forces the pad between 1.8 V and 2.8 V and reads the sinking current. The datasheet, with the pins, the modes, the curves and the tester's procedure, is [doc/datasheet.rst](doc/datasheet.rst).
+
+```
+               vddl domain (1.8 V)                           vdd domain (3.0 V to 5.5 V)
+sclk, cs_n,  +------------+  en  ---> level_shifter --> en_h ------------------------------+
+sdi, rst_n ->| test_entry |  pre ---> level_shifter --> pre_h --------------+              |
+             |  (keyed)   |  sel0..3 > level_shifter x4 --> sel_h, selb_h   |              |
+             +------------+                                   |             v              v
+iin0..3 (sourced) --------------------------------------> steering_mux -nin-> precharge -g2-> drccm_core -out-> pad_switch -inner-> pad_esd --> pad
+                                                    guard <----------------- cout (copy of nin)
+                                                                                         supply_clamp between vdd and vss
+```
 
 ## Results
 
@@ -65,6 +76,7 @@ The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole
     make                # the whole circuit at tt, figures only
     make test           # pytest, then signoff run on every configuration in signoff/
     make mismatch300    # the 300-sample mismatch run, outside CI
+    make settling100    # the settling case over 100 samples at tt, seed 11, outside CI
     make crossings      # each block's shortest bench at the crossings, rewrites doc/crossings.rst
     make layout         # draws the DRCCM core into build/gds
     make logic-bench    # the controller's testbench and reset test in Icarus
