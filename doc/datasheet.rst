@@ -91,7 +91,7 @@ A channel change or an enable is a two-step sequence. While pre is high the gate
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 9ec1611, whose circuits, benches and model are those of this tree (both SIGNOFF PASS; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 9368317, whose circuits, benches and model are those of this tree (both SIGNOFF PASS; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,6 @@ The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, inp
 Open rows
 ---------
 
-Every locked row is met. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is missed at ff_hot, where the on-state leakage of about 10 nA at 125 C is 2% of the pad current at 50 nA; it gates nothing. At the other corners it reads under 0.15%.
+Every locked row and every row of our own is met, and so is the stretch row (gain within 0.5% from 50 nA to 70 uA, from the model), at most 0.096% at ff_hot. Before the guarded steering it read 1.98% at ff_hot, because a quiet or busy neighbour's switch drained 1 to 2 nA from nin, which no pad reading can remove.
 
 The bench that drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells takes about 15 minutes a corner, so it runs outside CI (``make frames``) and stands in ``signoff/pending``. In CI the controller is held by its testbench and reset test on the RTL and the gate netlist, and the locked function rows by the bench that drives the port's control pins.

@@ -146,13 +146,13 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - high
      - Guarded steering (row 21), single strips on the nodes of the selected path, and a pd2nw junction to vdd on nin sized from the simulated junction currents. The datasheet's procedure no longer subtracts a port-off reading.
      - Project row ``input_loss`` in the gain bench at every corner; the gain bench at ss 125 C, ff 125 C 3.0 V and ff -40 C; ``model_stretch``.
-     - See row 21. The stretch row reads 0.096% at ff_hot from the model bench (``signoff sim signoff/jura_probe.toml model --corner ff_hot``), where it read 1.98%. Fixed.
+     - See row 21. The stretch row reads 0.050 to 0.096% over the four corners, worst at ff_hot, where it read 1.98%. Fixed.
    * - 18
      - The gain bench took 7 to 11 minutes a corner for 550 operating points on the extracted core, and CI 23.3 minutes, with the later work's rows still to come.
      - medium
      - Twelve currents from 1 uA to 50 uA, about 1.43 times apart, at the same pad steps, plus 200 nA, each with busy and quiet neighbours.
      - CI's time on a clean clone, written in the README.
-     - The gain bench takes about 4.3 minutes a corner with both neighbour cases (``signoff sim signoff/jura_probe.toml gain --corner ff_hot``). CI's time is in the README. Fixed.
+     - The gain bench takes about 4.3 minutes a corner with both neighbour cases (``signoff sim signoff/jura_probe.toml gain --corner ff_hot``), and the whole of CI took 22.9 minutes on a clean clone. Fixed.
    * - 19
      - (later work) The shifters rise in about 2 ns and fall in 10 to 20 ns, so a voltage frame would close the voltage-sense gate before the pad switch opens, and the reverse on the way back.
      - low
@@ -170,7 +170,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - high
      - Each path of every channel is two W 12 um switches in series, and the middle node of each open path is held at the copier's copy of nin by a weak guard switch, on only while en_h is high. The switches are no wider than the 50 mV drop row needs (43.5 mV at ss_cold). A pd2nw junction of 4.2 um perimeter on nin cancels the rest.
      - The gain bench with the other channels at 50 uA and at 0 A: project rows ``gain_quiet_min``, ``gain_quiet_max``, ``gain_quiet_200n_min``, ``gain_quiet_200n_max`` and ``input_loss``, at every corner. ``mux_pin_step`` and ``mux_drop`` kept.
-     - Input loss 0.044, 0.021, 0.025 and 0.016 nA at tt, ss_cold, fs_cold_hv and ff_hot, the same with busy and quiet neighbours, and 0.019 to 0.035 nA at ss 125 C, ff 125 C 3.0 V and ff -40 C (``gain`` bench, one corner each). Fixed.
+     - Input loss 0.044, 0.021, 0.025 and 0.016 nA at tt, ss_cold, fs_cold_hv and ff_hot, the same with busy and quiet neighbours. The gain with quiet neighbours reads 10.001 to 10.006 from 1 to 50 uA and 10.002 to 10.005 at 200 nA. Pin step 328 mV and drop 43.5 mV at ss_cold. The crossings are in the README. Fixed.
    * - 22
      - The core alone against a plain cascode mirror of the same N1, N2 and N4 units, ideal input, output 1.7 to 2.7 V: the plain cascode needs 2.64 V at its input at ss_cold and 50 uA against 1.26 V, and is 40 to 60 times less flat at 50 uA, yet its systematic gain error is smaller (0.0003% against 0.006 to 0.02%). The DRCCM's advantage on these units is compliance, not gain error.
      - low
@@ -188,12 +188,12 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - The copier's input pair at 2.8 times its area (W 340 L 10) in a well on vdd rather than on the tail, so its gate capacitance no longer couples nin to the tail, its NMOS cascodes at four times their area, and 12.5 pF of compensation. Every other attempt is in the design failures.
      - ``settling_mismatch`` in CI (30 samples at tt), and ``make settling100`` (100 samples at tt, seed 11).
-     - See the README for both runs. Fixed.
+     - CI's 30 samples read 8.0 to 13.6 us (join-error sigma 0.307 mV) and the 100-sample run 8.0 to 16.5 us (0.374 mV). Every sample settles within 20 us with 3.5 us to spare, but the 100-sample sigma is over the 0.35 mV aimed at, because the pair's area is bounded by ``nin_cap_200n`` (3.78 pF of 4 pF at ss_cold) once its well is on vdd. At ss and ff, 125 C and 3.0 V (crossings) the larger copier is not settled when pre falls, and settling or enabling takes 20.0 to 23.9 us there (see the README). Fixed for the locked corners, open for the sigma and the hot low-supply crossings.
    * - 25
      - On a fresh clone ``make`` printed "there is no file build/gds/drccm_core.gds" for every bench and exited 0.
      - medium
      - The tt target draws the core first and fails when signoff fails or a bench prints no figure.
      - A fresh clone, ``make``.
-     - One figure line per bench. Fixed.
+     - On a fresh clone with an empty HOME, ``make`` drew the core and printed one figure line for each of the 17 benches, exit 0, in 16.1 minutes. Fixed.
 
 Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 25 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel).
