@@ -3,9 +3,9 @@
 .subckt steering_mux iin0 iin1 iin2 iin3 nin copy sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 selb_h2 selb_h3 en_h vdd vss
 
 * channel 0
-* Each channel is drawn as one row of diffusion (park, park middle, pin, select middle, nin), and the
-* nin strip is shared with the neighbouring channel. Every node of the selected path then has a single
-* strip, because its junction leakage comes straight out of the input current.
+* Junctions assume one row of diffusion a channel (park, park middle, pin, select middle, nin), the nin
+* strip shared by two channels, so every node of the selected path has a single strip. Its junction
+* leakage comes straight out of the input current. The block is not drawn yet.
 xsel_a0 iin0 sel_h0 sel_mid0 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; W/L 24, the pair drops 43 mV at 50 uA at ss_cold
 xsel_b0 sel_mid0 sel_h0 nin vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29 ; as xsel_a0
 xguard_sel0 sel_mid0 selb_h0 guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak on purpose, holds nanoamperes within microvolts and keeps the switching kick off the copier
