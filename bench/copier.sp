@@ -14,7 +14,7 @@ xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 xprecharge nin g2 x g4 out cout follow pre_h preb_h vdd 0 vdd 0 precharge
 vpre_h pre_h 0 {vdd}
 vpreb_h preb_h 0 0
-xcore nin g2 x out g4 g4 vdd 0 drccm_core
+xcore nin g2 x out g4 g4 0 vdd vdd 0 drccm_core
 xswitch out inner vdd 0 pad_switch
 xesd pad inner vdd 0 pad_esd
 

@@ -12,7 +12,7 @@ xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 
 * core with the precharge block idle and the pad switch on
 xprecharge nin g2 x reg out cout cout 0 vdd vdd 0 vdd 0 precharge
-xcore nin g2 x out reg g4 vdd 0 drccm_core
+xcore nin g2 x out reg g4 0 vdd vdd 0 drccm_core
 xswitch out inner vdd 0 pad_switch
 xesd pad inner vdd 0 pad_esd
 

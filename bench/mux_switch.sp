@@ -33,65 +33,82 @@ xmux iin0 iin1 iin2 iin3 nin cout sel_h0 sel_h1 sel_h2 sel_h3 selb_h0 selb_h1 se
 
 * next stage: precharge with its window open, as at a channel switch, and the core into a held pad node
 xprecharge nin g2 x g4 out cout cout vdd 0 vdd 0 vdd 0 precharge
-xcore nin g2 x out g4 g4 vdd 0 drccm_core
+xcore nin g2 x out g4 g4 range_h rangeb_h vdd 0 drccm_core
+vrange range_h 0 0
+vrangeb rangeb_h 0 {vdd}
 vout out 0 2.3
 
 .control
 set num_threads=1
-save iin0 iin1 iin2 iin3 nin
-tran 2n 45u 0 10n
+save iin0 iin1 iin2 iin3 nin vdd
 
-* Each pin is judged against the band between its settled values before and after a switch. The pin that
-* joins nin may also follow nin while it settles, so nin's range is added to that pin's band.
-let worst = 0
-let failed = 0
-let drop_v = -1
-let drop = v(iin0) - v(nin)
-meas tran drop_v avg drop from=4u to=4.9u
-foreach event 1 2
-  if $event = 1
-    let t_on = 5u
-    let t_end = 24.9u
-    set joining = 1
+* high range with channels at 50 uA and 200 nA, then the low range with 5 uA and 50 nA
+foreach range 0 1
+  if $range = 1
+    let vsup = v(vdd)[0]
+    alter vrange dc = $&vsup
+    alter vrangeb dc = 0
+    alter iref0 dc = 5u
+    alter iref1 dc = 50n
+  end
+  tran 2n 45u 0 10n
+
+  * Each pin is judged against the band between its settled values before and after a switch. The pin that
+  * joins nin may also follow nin while it settles, so nin's range is added to that pin's band.
+  let worst = 0
+  let failed = 0
+  let drop_v = -1
+  let drop = v(iin0) - v(nin)
+  meas tran drop_v avg drop from=4u to=4.9u
+  foreach event 1 2
+    if $event = 1
+      let t_on = 5u
+      let t_end = 24.9u
+      set joining = 1
+    else
+      let t_on = 25u
+      let t_end = 44.9u
+      set joining = 0
+    end
+    let t_before = t_on - 0.1u
+    let window = (time >= t_on) & (time <= t_end)
+    let nin_max = vecmax(v(nin) * window - 10 * (1 - window))
+    let nin_min = vecmin(v(nin) * window + 10 * (1 - window))
+    foreach pin 0 1 2 3
+      let before = -100
+      let after = -100
+      meas tran before find v(iin$pin) at=$&t_before
+      meas tran after find v(iin$pin) at=$&t_end
+      if before = -100 | after = -100
+        let failed = 1
+      end
+      let high = (before + after + abs(before - after)) / 2
+      let low = (before + after - abs(before - after)) / 2
+      if $pin = $joining
+        let high = (high + nin_max + abs(high - nin_max)) / 2
+        let low = (low + nin_min - abs(low - nin_min)) / 2
+      end
+      let pin_max = vecmax(v(iin$pin) * window - 10 * (1 - window))
+      let pin_min = vecmin(v(iin$pin) * window + 10 * (1 - window))
+      let above = pin_max - high
+      let below = low - pin_min
+      let step = (above + below + abs(above - below)) / 2
+      let worst = (worst + step + abs(worst - step)) / 2
+    end
+  end
+
+  if failed = 0 & drop_v > -1
+    let pin_step_mv = worst * 1000
+    let drop_mv = drop_v * 1000
+    if $range = 0
+      echo "pin_step_mv = $&pin_step_mv"
+      echo "drop_mv = $&drop_mv"
+    else
+      echo "pin_step100_mv = $&pin_step_mv"
+    end
   else
-    let t_on = 25u
-    let t_end = 44.9u
-    set joining = 0
+    echo "mux_switch: a measure failed in range $range"
   end
-  let t_before = t_on - 0.1u
-  let window = (time >= t_on) & (time <= t_end)
-  let nin_max = vecmax(v(nin) * window - 10 * (1 - window))
-  let nin_min = vecmin(v(nin) * window + 10 * (1 - window))
-  foreach pin 0 1 2 3
-    let before = -100
-    let after = -100
-    meas tran before find v(iin$pin) at=$&t_before
-    meas tran after find v(iin$pin) at=$&t_end
-    if before = -100 | after = -100
-      let failed = 1
-    end
-    let high = (before + after + abs(before - after)) / 2
-    let low = (before + after - abs(before - after)) / 2
-    if $pin = $joining
-      let high = (high + nin_max + abs(high - nin_max)) / 2
-      let low = (low + nin_min - abs(low - nin_min)) / 2
-    end
-    let pin_max = vecmax(v(iin$pin) * window - 10 * (1 - window))
-    let pin_min = vecmin(v(iin$pin) * window + 10 * (1 - window))
-    let above = pin_max - high
-    let below = low - pin_min
-    let step = (above + below + abs(above - below)) / 2
-    let worst = (worst + step + abs(worst - step)) / 2
-  end
-end
-
-if failed = 0 & drop_v > -1
-  let pin_step_mv = worst * 1000
-  let drop_mv = drop_v * 1000
-  echo "pin_step_mv = $&pin_step_mv"
-  echo "drop_mv = $&drop_mv"
-else
-  echo "mux_switch: a measure failed"
 end
 .endc
 

@@ -16,10 +16,10 @@ rbody mid pad 1.5k
 
 * four chips, vdd left to the chip, vddl and pins at 0 V
 vvddl vddl 0 0
-xvss_pos vdd_vss_pos vddl 0 pad_vss_pos 0 0 0 0 0 0 0 0 0 0 probe_bench
-xvss_neg vdd_vss_neg vddl 0 pad_vss_neg 0 0 0 0 0 0 0 0 0 0 probe_bench
-xvdd_pos vdd_vdd_pos vddl 0 pad_vdd_pos 0 0 0 0 0 0 0 0 0 0 probe_bench
-xvdd_neg vdd_vdd_neg vddl 0 pad_vdd_neg 0 0 0 0 0 0 0 0 0 0 probe_bench
+xvss_pos vdd_vss_pos vddl 0 pad_vss_pos 0 0 0 0 0 0 0 0 0 0 0 probe_bench
+xvss_neg vdd_vss_neg vddl 0 pad_vss_neg 0 0 0 0 0 0 0 0 0 0 0 probe_bench
+xvdd_pos vdd_vdd_pos vddl 0 pad_vdd_pos 0 0 0 0 0 0 0 0 0 0 0 probe_bench
+xvdd_neg vdd_vdd_neg vddl 0 pad_vdd_neg 0 0 0 0 0 0 0 0 0 0 0 probe_bench
 
 * strikes, to vss and to vdd
 xstrike_vss_pos pad_vss_pos 0 strike_source vstart=2000

@@ -10,7 +10,7 @@ JURA-PROBE held off while vddl is absent: power-up without vddl, and vddl lost w
 vvdd_a vdd_a 0 pwl(0 0 20u {vdd})
 vvddl_a vddl_a 0 0
 vsrc_a vsrc_a 0 5.5
-xbench_a vdd_a vddl_a vsrc_a pad_a ref0_a 0 0 0 vddl_a vddl_a vddl_a 0 0 0 probe_bench
+xbench_a vdd_a vddl_a vsrc_a pad_a ref0_a 0 0 0 vddl_a vddl_a vddl_a 0 0 0 0 probe_bench
 xtester_a pad_a force_a pad_tester
 vforce_a force_a 0 2.3
 iref0_a ref0_a 0 1u
@@ -19,7 +19,7 @@ iref0_a ref0_a 0 1u
 vvdd_b vdd_b 0 {vdd}
 vvddl_b vddl_b 0 pwl(0 {vddl} 30u {vddl} 31u 0)
 vsrc_b vsrc_b 0 5.5
-xbench_b vdd_b vddl_b vsrc_b pad_b ref0_b 0 0 0 vddl_b 0 vddl_b 0 0 0 probe_bench
+xbench_b vdd_b vddl_b vsrc_b pad_b ref0_b 0 0 0 vddl_b 0 vddl_b 0 0 0 0 probe_bench
 xtester_b pad_b force_b pad_tester
 vforce_b force_b 0 2.3
 iref0_b ref0_b 0 50u

@@ -7,7 +7,7 @@
 .subckt drccm_core nin g2 x out reg g4 range_h rangeb_h vdd vss
 
 * input diode: N1a alone in the low range (gain 100), N1a and N1b together in the high range (gain 10)
-xn1a nin nin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1a, centre pair of N1's unit; 10 instances of N1 give V_GS1 near 1.26 V at 50 uA at ss_cold
+xn1a nin nin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1a, centre pair of N1's unit; with N1b, W/L 5.4 keeps V_GS1 near 1.26 V at 50 uA at ss_cold
 xn1b0 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1b, drain on nin, gate switched by range
 xn1b1 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1b, drain on nin, gate switched by range
 xn1b2 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1b, drain on nin, gate switched by range
@@ -18,8 +18,11 @@ xn1b6 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1
 xn1b7 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1b, drain on nin, gate switched by range
 xn1b8 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; N1b, drain on nin, gate switched by range
 
-* N1b gate switch: the gate is switched, not the drain, since a drain switch leaks from nin into vss
-xg1b_on nin rangeb_h g1b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; carries no DC current, least width, long so it leaks pA from nin when off
+* N1b gate switch
+* The gate is switched, not the drain, because a drain switch wide enough for 50 uA leaks from nin.
+* At W 0.42 um, L 4 um the gate lagged nin at a channel switch at ss_cold, N1a alone took 50 uA,
+* and the joining pin rose to 5 V.
+xg1b_on nin rangeb_h g1b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L 0.5, so N1b's gate follows nin within a channel switch at ss_cold and 3.0 V; leaks about 20 pA from nin when off at ff_hot
 xg1b_off g1b range_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds N1b off at vss in the low range, off in the high range with g1b at nin
 
 * output mirror, a hundred instances in ten units of ten, each drawing its own mismatch

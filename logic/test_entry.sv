@@ -1,7 +1,8 @@
 // Keyed test entry for the JURA-PROBE current port. A 24-bit frame (16-bit key, then the command
 // byte {en, 0, 0, 0, vsense, range, ch[1:0]}) is shifted in MSB first while cs_n is low, and its
 // 24th bit commits it: a matching key loads the command and raises pre, any other key turns the
-// port off. Later clocks are ignored until cs_n rises, which clears the bit count and drops pre.
+// port off and returns it to the high range. Later clocks are ignored until cs_n rises, which
+// clears the bit count and drops pre.
 
 module test_entry #(
     parameter logic [15:0] KEY = 16'hB62D
@@ -73,8 +74,9 @@ module test_entry #(
                 vsense <= frame[3];
                 range  <= frame[2];
             end else begin
-                en  <= 1'b0;
-                sel <= '0;
+                en    <= 1'b0;
+                sel   <= '0;
+                range <= 1'b0;
             end
         end
     end

@@ -20,8 +20,9 @@ module test_entry_model #(
 
     task automatic commit();
         if (frame[23:8] !== KEY) begin
-            en  = 1'b0;
-            sel = 4'b0000;
+            en    = 1'b0;
+            sel   = 4'b0000;
+            range = 1'b0;
             return;
         end
 

@@ -145,7 +145,7 @@ module test_entry_tb;
     task automatic wrong_frame(logic [15:0] key, logic [7:0] command_byte);
         select();
         clock_bits({key, command_byte}, 0, 23);
-        expected = {2'b00, 4'b0000, expected[1:0]};
+        expected = {2'b00, 4'b0000, expected[1], 1'b0};
         expect_state("wrong key");
         deselect();
         expect_state("cs_n high");

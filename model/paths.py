@@ -40,7 +40,7 @@ def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str)
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vsrc vsrc 0 5.5",
-        "xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 probe_bench",
+        "xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 0 probe_bench",
         "vpad pad 0 2.3",
         "iref0 ref0 0 1u",
         "iref1 ref1 0 0",
