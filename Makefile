@@ -1,13 +1,13 @@
 # JURA-PROBE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl oppoint shifter mux_switch strike
+BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl oppoint shifter mux_switch strike gain100 mismatch100 settling100
 SEED300 ?= 7
 SEED100 ?= 11
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tt test pytest signoff pending mismatch300 settling100 layout layout-png logic-bench flow logic-spice frames
+.PHONY: all tt test pytest signoff pending mismatch300 settling_mismatch100 layout layout-png logic-bench flow logic-spice frames
 
 all: tt
 
@@ -50,7 +50,7 @@ mismatch300: layout
 	signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed $(SEED300)
 
 # the settling case over 100 samples at tt with a seed other than CI's, recorded in the README
-settling100: layout
+settling_mismatch100: layout
 	signoff sim signoff/jura_probe.toml settling --corner tt --samples 100 --seed $(SEED100)
 
 # each block's shortest bench once at the crossings outside the locked corners, written to doc/crossings.rst

@@ -38,5 +38,15 @@ if points100 = 1400
 else
   echo "sweep ended after $&points100 of 1400 points, no figure"
 end
+
+* The core's own loss in the low range at 50 nA against its gain at 5 uA, out at 2.3 V. With N1a alone
+* on the input it holds what N1b's off channels, the gate switch and the junctions on nin take.
+alter vout dc = 2.3
+dc iin 5u 5u 1u
+let gain_5u = -i(vout) / i(vsense)
+set gain_5u = "$&gain_5u"
+dc iin 50n 50n 1n
+let loss100 = 1e9 * (i(vsense) + i(vout) / $gain_5u)
+echo "loss100_50n_na = $&loss100"
 .endc
 .end
