@@ -1,7 +1,7 @@
 JURA-PROBE datasheet
 ====================
 
-JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. Each of its paths is a guarded pair of switches whose middle node, while the path is open, is held at a copy of nin, so a deselected channel cannot drain the input. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
+JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, or of 100 in its low range, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. Each of its paths is a guarded pair of switches whose middle node, while the path is open, is held at a copy of nin, so a deselected channel cannot drain the input. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
 
 Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core is drawn by a klayout.db script.
 
@@ -14,7 +14,8 @@ Block diagram
   sclk, cs_n,  +------------+  en  ---> level_shifter --> en_h -----------------------------+
   sdi, rst_n ->| test_entry |  pre ---> level_shifter --> pre_h -------------+              |
                |  (keyed)   |  sel0..3 > level_shifter x4 --> sel_h, selb_h  |              |
-               +------------+                                  |             v              v
+               |            |  range -> level_shifter --> range_h -----------|--------------|------+
+               +------------+                                  |             v              v      v
   iin0..3 (sourced) -------------------------------------> steering_mux -nin-> precharge -g2-> drccm_core -out-> pad_switch -inner-> pad_esd --> pad
                                                                                                             supply_clamp between vdd and vss
 
@@ -44,9 +45,12 @@ The analog macro ``jura_probe`` (``circuit/jura_probe.spice``):
    * - en, pre, sel0 to sel3
      - in (vddl)
      - port enable, precharge window and one-hot channel select, from the controller
+   * - range
+     - in (vddl)
+     - low range: high for a gain of 100 (50 nA to 5 uA in), low for a gain of 10
    * - pad
      - analog out
-     - sinking test current, ten times the selected input
+     - sinking test current, ten or a hundred times the selected input
 
 The controller ``test_entry`` (``logic/test_entry.sv``), on vddl:
 
@@ -68,12 +72,12 @@ The controller ``test_entry`` (``logic/test_entry.sv``), on vddl:
    * - rst_n
      - in
      - asynchronous reset, active low, from the chip's power-on reset
-   * - en, pre, sel[3:0]
+   * - en, pre, sel[3:0], range
      - out
-     - to the macro's en, pre and sel0 to sel3
-   * - vsense, range
+     - to the macro's en, pre, sel0 to sel3 and range
+   * - vsense
      - out
-     - reserved for the voltage-sense channel and the second gain range; held, not connected
+     - reserved for the voltage-sense channel; held, not connected
 
 Operation
 ---------
@@ -82,11 +86,13 @@ After reset the port is off and no channel is selected: en and pre are low, ever
 
 Each channel reaches nin through two switches in series and its dummy through two more. While the port is on, the middle node of every open pair is held at the copier's copy of nin by a weak guard switch, so the inner switch has almost no voltage across it and a quiet neighbour (an input at 0 A) cannot drain nin. A small p+ junction to vdd on nin returns what the n+ junctions of the selected path take, so the input loss stays within a few tens of picoamperes at every corner. With the port off the guard line is released.
 
-The tester sends a 24-bit frame while cs_n is low, MSB first: the 16-bit key ``0xB62D`` and then the command byte ``{en, 0, 0, 0, vsense, range, ch[1:0]}``. The 24th rising edge of sclk commits the frame. With the right key the controller loads en and the one-hot select of ch, and raises pre. With any other key it turns the port off and deselects every channel, and pre stays low. Clocks after the 24th bit are ignored until cs_n rises, so the tester can keep its clock running through the pre window. pre falls when cs_n rises.
+The tester sends a 24-bit frame while cs_n is low, MSB first: the 16-bit key ``0xB62D`` and then the command byte ``{en, 0, 0, 0, vsense, range, ch[1:0]}``. The 24th rising edge of sclk commits the frame. With the right key the controller loads en, range and the one-hot select of ch, and raises pre. With any other key it turns the port off, deselects every channel and returns range to 0, and pre stays low. Clocks after the 24th bit are ignored until cs_n rises, so the tester can keep its clock running through the pre window. pre falls when cs_n rises.
 
-For example, the frame ``0xB62D82`` enables the port on channel 2, and ``0xB62D01`` selects channel 1 into the mirror with the pad switch open.
+For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` the same channel in the low range, and ``0xB62D01`` selects channel 1 into the mirror with the pad switch open.
 
 A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until some microseconds after out returns.
+
+The mirror is built from one instance, an NMOS of W 7.6 um, L 14 um with two fingers, repeated: N1 is ten of them, N2 a hundred, and N5 and N3 three each. The ratio is a count of identical instances because the PDK's models shift a device at a corner by its instance width, so a ratio of unequal instances moves by percents at the corners. In the low range (range high) the gates of nine of N1's ten instances (N1b) are pulled to vss, and N1a, the centre instance of N1's unit, carries the input alone, so the gain is 100. N1b's drains stay on nin and only its gate is switched, because a drain switch wide enough for 50 uA would leak from nin at 125 C. N5 and N3 then carry the same currents as in the gain-10 path at ten times the input, and x still sits at N1a's gate voltage, so the regulation loop, the pad switch and the ESD path are shared by both ranges. The low range covers 50 nA to 5 uA at the input, which is 5 uA to 500 uA at the pad.
 
 Electrical characteristics
 --------------------------
@@ -157,12 +163,13 @@ Tester procedure
 
 1. Power. Bring vdd up first, then vddl, with rst_n held low until vddl is up. The port stays off while vddl is absent or rst_n is low. A supply ramp of 20 us or slower does not trigger the supply clamp.
 2. Pad. Force the pad inside the window, 1.8 V to 2.8 V, before the port is enabled. The tester's source may sit anywhere from 0 V to vdd while the port is off.
-3. Frame. Drive cs_n low, then clock the 24 bits into sdi MSB first on the rising edges of sclk (change sdi and cs_n on the falling edges, up to 10 MHz). The key is ``0xB62D``, and the command byte is ``0x80 + ch`` to enable channel ch.
-4. Pre window. Keep cs_n low for at least 8 us after the 24th rising edge; the clock may keep running. Then raise cs_n.
-5. Read. Wait at least 20 us after the 24th rising edge before reading the pad current. Every settling row (channel switch, enable, pad recovery) is held to 20 us from its edge.
+3. Frame. Drive cs_n low, then clock the 24 bits into sdi MSB first on the rising edges of sclk (change sdi and cs_n on the falling edges, up to 10 MHz). The key is ``0xB62D``, and the command byte is ``0x80 + ch`` to enable channel ch at a gain of 10, or ``0x84 + ch`` for the low range (gain 100, 50 nA to 5 uA).
+4. Pre window. Keep cs_n low for at least 8 us after the 24th rising edge, or 30 us in the low range; the clock may keep running. Then raise cs_n.
+5. Read. Wait at least 20 us after the 24th rising edge before reading the pad current, or 100 us in the low range. Every settling row of the gain-10 path (channel switch, enable, pad recovery) is held to 20 us from its edge, and the low range's channel switch (``settling100``) to 100 us.
 6. Leakage. Do not subtract a port-off reading. With the port off the pad leaks up to 20 nA at 125 C through the open pad switch and the ESD diodes, but with the port on that path is not there: the pad side then adds under 0.1 nA. What the port loses at low currents is taken from the input, between the pin and N1, where no pad reading can see it, and the guarded steering holds it to the ``input_loss`` row (0.4 nA at most at 125 C). It is already inside every gain row.
-7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off.
-8. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
+7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off and returns it to the gain of 10.
+8. Range ratio. The low range's gain spreads by about 1% from part to part, because N1a is a single instance. Where a low-range read needs better, read one channel that carries about 200 nA in both ranges, take the ratio of the two pad currents, and divide every low-range read by ten times that ratio instead of by 100. The gain-10 read is taken as 10 exactly. N1a's offset then cancels, except for the change of its gm/Id between 200 nA and the current read, and the scatter of a 50 nA read falls to the ``gain100_calibrated`` row. Of the overlap currents (200 nA to 5 uA) 200 nA gives the least scatter.
+9. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
 
 Model
 -----
@@ -178,7 +185,7 @@ with T_nom 300.15 K and T_l 398.15 K. The first factor is the gain error e0(T) w
 Limits of use
 -------------
 
-The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, input currents of 200 nA to 50 uA and the pad between 1.8 V and 2.8 V. Between 50 nA and 70 uA the gain is given by the model alone (the stretch row). Below 1.8 V on the pad the copy holds to about 1.5 V at 70 uA and lower at smaller currents, but no row covers it. The pad must not go above vdd or below vss by more than a diode drop in operation. The port is a DC measurement path: its settling is specified at 20 us, and it is not meant to carry a signal. vsense and range are held by the controller but act on nothing yet.
+The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, input currents of 200 nA to 50 uA (50 nA to 5 uA in the low range) and the pad between 1.8 V and 2.8 V. Between 50 nA and 70 uA the gain is given by the model alone (the stretch row). Below 1.8 V on the pad the copy holds to about 1.5 V at 70 uA and lower at smaller currents, but no row covers it. The pad must not go above vdd or below vss by more than a diode drop in operation. The port is a DC measurement path: its settling is specified at 20 us (100 us in the low range), and it is not meant to carry a signal. vsense is held by the controller but acts on nothing yet.
 
 Open rows
 ---------

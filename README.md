@@ -1,13 +1,14 @@
 # JURA-PROBE
 
-JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. A keyed serial controller selects one of four internal bias currents, a 4:1 steering mux routes it through guarded switches, a dynamically regulated cascode current mirror (DRCCM) copies it at a gain of 10, and a series NMOS switch and an ESD path bring it to a pad. A production tester forces the pad between 1.8 V and 2.8 V and reads the sinking current. The datasheet, with the pins, the modes, the curves and the tester's procedure, is [doc/datasheet.rst](doc/datasheet.rst).
+JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. A keyed serial controller selects one of four internal bias currents, a 4:1 steering mux routes it through guarded switches, a dynamically regulated cascode current mirror (DRCCM) copies it at a gain of 10, or of 100 in the low range for 50 nA to 5 uA, and a series NMOS switch and an ESD path bring it to a pad. A production tester forces the pad between 1.8 V and 2.8 V and reads the sinking current. The datasheet, with the pins, the modes, the curves and the tester's procedure, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                vddl domain (1.8 V)                           vdd domain (3.0 V to 5.5 V)
 sclk, cs_n,  +------------+  en  ---> level_shifter --> en_h ------------------------------+
 sdi, rst_n ->| test_entry |  pre ---> level_shifter --> pre_h --------------+              |
              |  (keyed)   |  sel0..3 > level_shifter x4 --> sel_h, selb_h   |              |
-             +------------+                                   |             v              v
+             |            |  range -> level_shifter --> range_h ------------|--------------|------+
+             +------------+                                   |             v              v      v
 iin0..3 (sourced) --------------------------------------> steering_mux -nin-> precharge -g2-> drccm_core -out-> pad_switch -inner-> pad_esd --> pad
                                                     guard <----------------- cout (copy of nin)
                                                                                          supply_clamp between vdd and vss
