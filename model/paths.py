@@ -25,11 +25,12 @@ def header_at(header: str, temp: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str) -> str:
+def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str, low_range: bool = False) -> str:
     """Pad current and input pin current of channel 0 with the other channels quiet, the pad
     swept down from the top of the window for each input current, so that every sweep starts
     in regulation."""
     step = pads[0] - pads[1]
+    range_pin = "range_in" if low_range else "0"
     lines = [
         "JURA-PROBE whole path for the model fit",
         header_at(header, temp),
@@ -40,7 +41,7 @@ def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str)
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vsrc vsrc 0 5.5",
-        "xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 0 probe_bench",
+        f"xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 {range_pin} probe_bench",
         "vpad pad 0 2.3",
         "iref0 ref0 0 1u",
         "iref1 ref1 0 0",
@@ -49,6 +50,7 @@ def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str)
         "ven en_in 0 {vddl}",
         "vpre pre_in 0 0",
         "vsel0 sel0_in 0 {vddl}",
+        *(["vrange range_in 0 {vddl}"] if low_range else []),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

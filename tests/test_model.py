@@ -5,19 +5,29 @@ import numpy as np
 import pytest
 
 from model import fit as model_fit
-from model.bench import compile_model, model_deck
+from model.bench import compile_model, main, model_deck, model_parameters
 from model.paths import header_at, read_sweep
 
 QUIET = {"e0": 0.0, "e1": 0.0, "ei": 0.0, "g": 0.0, "vk": -10.0, "rk": 0.0, "vh": 0.1,
          "il": 0.0, "ea": 1.12}
 TRUE = {"e0": 2.5e-3, "e1": 1.5e-5, "ei": 90.0, "g": 3e-5, "vk": 0.9, "rk": 6e3, "vh": 0.09,
         "il": 1.0e-9, "ea": 1.25}
+TRUE_LOW = {"e0": -1.5e-3, "e1": 2e-5, "ei": 800.0, "g": -4e-5, "vk": 0.3, "rk": 1.5e5, "vh": 0.12,
+            "il": 1.5e-10, "ea": 1.0}
 
 
 def grid():
     temps = np.array([-40.0, 40.0, 100.0, 125.0]) + 273.15
     currents = np.array([100e-9, 200e-9, 500e-9, 2e-6, 10e-6, 30e-6, 70e-6])
     pads = np.array([1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 2.3, 2.8])
+    t, i, v = np.meshgrid(temps, currents, pads, indexing="ij")
+    return i.ravel(), v.ravel(), t.ravel()
+
+
+def low_grid():
+    temps = np.array([-40.0, 70.0, 125.0]) + 273.15
+    currents = np.array([50e-9, 100e-9, 300e-9, 1e-6, 5e-6])
+    pads = np.array([1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 2.3, 2.8])
     t, i, v = np.meshgrid(temps, currents, pads, indexing="ij")
     return i.ravel(), v.ravel(), t.ravel()
 
@@ -36,6 +46,14 @@ def test_pad_slope_and_input_loss_signs():
     assert 10e-6 * (1 + 0.5e-3) - colder < 1e-9
 
 
+def test_low_range_known_answer():
+    params = dict(QUIET, e0=1e-3, g=1e-3, il=1e-9)
+    ipad = model_fit.pad_current(params, [1e-6, 5e-6], [2.8, 1.8], model_fit.T_LEAK, model_fit.GAIN_LOW)
+    expected = [100 * (1 + 1e-3) * (1 + 0.5e-3) * (1e-6 - 1e-9),
+                100 * (1 + 1e-3) * (1 - 0.5e-3) * (5e-6 - 1e-9)]
+    assert np.allclose(ipad, expected, rtol=1e-12)
+
+
 def test_headroom_takes_current_at_low_pad_and_high_input():
     params = dict(QUIET, vk=1.0, rk=5e3, vh=0.05)
     low_pad = model_fit.pad_current(params, 70e-6, 1.3, 300.15) / 700e-6
@@ -52,6 +70,35 @@ def test_fit_recovers_known_parameters():
     assert residual_pct < 1e-3
     for name in ("e0", "e1", "g", "il", "ea"):
         assert params[name] == pytest.approx(TRUE[name], rel=0.05), name
+
+
+def test_fit_recovers_known_low_range_parameters():
+    iin, vpad, temp = low_grid()
+    ipad = model_fit.pad_current(TRUE_LOW, iin, vpad, temp, model_fit.GAIN_LOW)
+    params, residual_pct = model_fit.fit(iin, vpad, temp, ipad, low_range=True)
+    assert residual_pct < 1e-3
+    for name in ("e0", "e1", "g", "il", "ea"):
+        assert params[name] == pytest.approx(TRUE_LOW[name], rel=0.05), name
+
+
+def test_low_range_names_and_refusals():
+    assert model_parameters(TRUE_LOW, low_range=True)["rk_low"] == 1.5e5
+    assert set(model_parameters(TRUE)) == set(model_fit.NAMES)
+    with pytest.raises(ValueError):
+        model_parameters({k: v for k, v in TRUE_LOW.items() if k != "il"}, low_range=True)
+    with pytest.raises(ValueError):
+        model_parameters(dict(TRUE_LOW, gain=100.0), low_range=True)
+    iin, vpad, temp = low_grid()
+    ipad = model_fit.pad_current(TRUE_LOW, iin, vpad, temp, model_fit.GAIN_LOW)
+    ipad[-1] = np.inf
+    with pytest.raises(ValueError):
+        model_fit.fit(iin, vpad, temp, ipad, low_range=True)
+
+
+@pytest.mark.parametrize("argv", [["--range", "2"], ["--range", "low"], ["--range"]])
+def test_bench_refuses_a_garbled_range(argv):
+    with pytest.raises(SystemExit):
+        main(argv)
 
 
 def test_gain_error_of_a_sourcing_path_is_large():
@@ -122,4 +169,20 @@ def test_verilog_a_follows_the_same_equations(tmp_path):
         table = np.loadtxt(tmp_path / f"out_{temp:+.0f}_0.txt", skiprows=1, ndmin=2)
         ngspice = -table[0, 1:]
         python = model_fit.pad_current(TRUE, [p[0] for p in points], [p[1] for p in points], temp + 273.15)
+        assert np.allclose(ngspice, python, rtol=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
+                    reason="needs openvaf and ngspice")
+def test_verilog_a_low_range_follows_the_same_equations(tmp_path):
+    osdi = compile_model(tmp_path)
+    points = [(50e-9, 1.8), (1e-6, 2.8), (5e-6, 1.3), (5e-6, 2.3)]
+    for temp in (-40.0, 125.0):
+        deck = tmp_path / f"low_{temp:+.0f}.sp"
+        deck.write_text(model_deck(osdi, TRUE_LOW, temp, points, f"low_{temp:+.0f}", low_range=True))
+        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+        table = np.loadtxt(tmp_path / f"low_{temp:+.0f}_0.txt", skiprows=1, ndmin=2)
+        ngspice = -table[0, 1:]
+        python = model_fit.pad_current(TRUE_LOW, [p[0] for p in points], [p[1] for p in points], temp + 273.15,
+                                       model_fit.GAIN_LOW)
         assert np.allclose(ngspice, python, rtol=1e-6)

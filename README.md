@@ -106,7 +106,7 @@ The datasheet's curves are drawn by `python3 doc/plot_datasheet.py` from a whole
 | --- | --- |
 | circuit/ | one SPICE subcircuit per block, each size with its reason |
 | bench/ | ngspice decks, one per bench |
-| model/ | the Verilog-A model, its fit and the model bench |
+| model/ | the Verilog-A model, its fit and the model benches of both ranges |
 | logic/ | the test-entry controller, its testbench, reset test, synthesis and flow |
 | layout/ | the DRCCM core's klayout.db script and its plot |
 | measure/ | measurement code used by the benches |
