@@ -20,8 +20,6 @@ vrange range_in 0 {vddl}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * Each analysis opens a plot of its own, so running figures are carried in shell variables.
 set runs = 0
@@ -41,7 +39,6 @@ foreach quiet 0 1
     alter iref0 dc = $current
     dc vpad 1.8 2.8 0.1
     let gain = -i(vpad) / i(v.xbench.vpin0)
-    wrdata gain100_q{$quiet}_{$current}.txt gain
     let low = min($low, vecmin(gain))
     let high = max($high, vecmax(gain))
     let runs = $runs + 1
