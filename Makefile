@@ -43,7 +43,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/drccm_core.py build/gds/drccm_core.gds
 
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png --width 600
 
 # 300 mismatch samples at tt with a seed other than CI's, recorded in the README
 mismatch300: layout

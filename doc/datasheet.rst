@@ -150,7 +150,7 @@ Curves
 
 .. figure:: drccm_core_layout.png
 
-   The drawn DRCCM core: eleven mirror units in one common-centroid row with N1 at the centre, N3 and N5 at the same pitch, dummies at both ends, guard ring (``make layout-png``).
+   The drawn DRCCM core. Every column is one unit of ten two-finger instances, with N1's unit at the centre and five N2 units on either side. N5 and N3 are placed among dummy fingers in the next columns out, dummy columns close both edges, and the vss bus crosses the array at mid-height (``make layout-png``).
 
 Tester procedure
 ----------------

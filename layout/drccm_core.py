@@ -41,16 +41,28 @@ BAR = 1.14            # gate bar width in metal1
 COLLECTOR = 2.0       # source collector and strap width in metal1
 TAP = 0.5             # guard ring width
 
-# mirror unit and the row
-UNIT_W = 19.0
-UNIT_L = 14.0
-UNIT_NF = 4
-PITCH = 24.0
-ROW = ["dummy", "n5"] + ["n2"] * 5 + ["n1"] + ["n2"] * 5 + ["n3", "dummy"]
+# mirror array: every column is one unit of ten two-finger instances
+FINGER_W = 3.8
+FINGER_L = 14.0
+PAIRS = 10
+UNIT_NF = 2 * PAIRS
+PITCH = FINGER_W + 5.0
+COLUMNS = ["dummy", "n5"] + ["n2"] * 5 + ["n1"] + ["n2"] * 5 + ["n3", "dummy"]
 
-# vss bus under the row, two layers stitched together
-BUS_Y = (-14.0, -4.0)
-STRAP_BOTTOM = -13.0
+# role of each pair in a column, bottom up. Ten pairs have no middle one, so N1a
+# is pair 4, half a pair pitch below the array's centre, with N5 and N3 round it.
+PAIR_ROLES = {
+    "n2": ["n2"] * PAIRS,
+    "n1": ["n1b"] * 4 + ["n1a"] + ["n1b"] * 5,
+    "n5": ["dummy"] * 3 + ["n5"] * 3 + ["dummy"] * 4,
+    "n3": ["dummy"] * 3 + ["n3"] * 3 + ["dummy"] * 4,
+    "dummy": ["dummy"] * PAIRS,
+}
+GATE_NET = {"n2": "g2", "n5": "g2", "n1b": "g1b", "n1a": "nin", "n3": "x", "dummy": "vss"}
+
+# N1b gate switches, two fingers on one island
+SWITCH_W = 0.42
+SWITCH_L = 4.0
 
 
 class Drawing:
@@ -222,132 +234,179 @@ def guard_ring(d, x0, y0, x1, y1, metal_sides, n_type=False):
     return x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP
 
 
+def gate_runs(roles):
+    # neighbouring pairs on one gate net share a stretch of gate bar
+    runs = []
+    for pair, role in enumerate(roles):
+        net = GATE_NET[role]
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = pair
+        else:
+            runs.append([net, pair, pair])
+    return runs
+
+
 def draw(name="drccm_core"):
     d = Drawing(name)
-    units = {}
-    height = UNIT_NF * UNIT_L + (UNIT_NF + 1) * STRIP
-    x_line = [None, None]
+    height = UNIT_NF * FINGER_L + (UNIT_NF + 1) * STRIP
+    bus_y = (height / 2 - 3.0, height / 2 + 3.0)
+    x_y = (height + 1.0, height + 3.0)
+    g2_y = (height + 4.0, height + 6.0)
+    bias_y = (-15.6, -14.6)
+    reg_y = (-17.0, -16.0)
+    units = []
+    by_role = {}
 
-    # mirror row
-    for slot, role in enumerate(ROW):
-        x0 = slot * PITCH
-        nf = 1 if role in ("n3", "n5") else UNIT_NF
-        unit = Island(d, x0, 0.0, UNIT_W, UNIT_L, nf)
-        units.setdefault(role, []).append(unit)
-        collector = unit.collector_x()
+    # mirror array
+    for index, role in enumerate(COLUMNS):
+        unit = Island(d, index * PITCH, 0.0, FINGER_W, FINGER_L, UNIT_NF)
+        unit.roles = PAIR_ROLES[role]
+        unit.spine = (unit.x0 + 0.3, unit.x1 - 0.3)
+        units.append(unit)
+        by_role.setdefault(role, []).append(unit)
 
-        if role == "dummy":
-            unit.gate_bar()
-            for k in range(nf + 1):
-                unit.tie_strip(k, "gate")
-                unit.tie_strip(k, "collector")
-            top = height
-        elif role in ("n1", "n2"):
-            for k in range(0, nf + 1, 2):
-                unit.tie_strip(k, "collector")
-            if role == "n1":
-                for k in range(1, nf + 1, 2):
-                    unit.tie_strip(k, "gate")
-            else:
-                for k in range(1, nf + 1, 2):
-                    unit.strip_via1(k, unit.x0 + 0.3, unit.x1 - 0.3)
-            top = height
-        else:
-            # quarter unit: drain below the gate, source above it
-            unit.tie_strip(1, "collector")
-            top = unit.strip_centre(1) + unit.strip_width / 2
+        for k in range(0, UNIT_NF + 1, 2):
+            unit.tie_strip(k, "collector")
+        unit.drains = []
+        for pair, kind in enumerate(unit.roles):
+            strip = 2 * pair + 1
+            if kind == "dummy":
+                unit.tie_strip(strip, "collector")
+                unit.tie_strip(strip, "gate")
+                continue
+            unit.strip_via1(strip, *unit.spine)
+            unit.drains.append(strip)
+            if kind == "n1a":
+                unit.tie_strip(strip, "gate")
 
-        # substrate taps on both sides of every island keep it within 15 um of a tap
+        unit.bars = {}
+        for net, first, last in gate_runs(unit.roles):
+            low, high = unit.gate_y(2 * first)[0], unit.gate_y(2 * last + 1)[1]
+            if role == "n2":
+                high = g2_y[1]
+            bar = unit.gate_bar(low, high)
+            unit.bars.setdefault(net, []).append((bar[0], low, bar[1], high))
+
+        # substrate taps between the columns keep every finger within 15 um of a tap
         tap_strip(d, unit.x1 + 1.5, -0.5, unit.x1 + 1.5 + TAP, height + 0.5)
 
-        # source collector and its strap to the bus, equal for every slot
-        d.box("met1", collector[0], STRAP_BOTTOM, collector[1], top)
-        d.via1(collector[0], STRAP_BOTTOM, collector[1], BUS_Y[1] - 0.5)
+        # source collector, metal1 under metal2, strapped to the bus at mid-height
+        collector = unit.collector_x()
+        bottom = unit.strip_centre(0) - unit.strip_width / 2
+        top = unit.strip_centre(UNIT_NF) + unit.strip_width / 2
+        d.box("met1", collector[0], bottom, collector[1], top)
+        d.box("met2", collector[0], bottom, collector[1], top)
+        for k in range(0, UNIT_NF + 1, 2):
+            centre = unit.strip_centre(k)
+            d.via1(collector[0], centre - 0.4, collector[1], centre + 0.4)
+        d.via2(collector[0], bus_y[0], collector[1], bus_y[1])
 
-    row_left = -PITCH + UNIT_W  # left edge of the space before slot 0
-    g2_y = (height + 1.5, height + 3.5)
-    x_y = [(units["n2"][0].strip_centre(k) - 1.0, units["n2"][0].strip_centre(k) + 1.0) for k in (1, 3)]
+    n1, n5, n3 = by_role["n1"][0], by_role["n5"][0], by_role["n3"][0]
+    array_right = units[-1].collector_x()[1]
 
-    # gate risers: N2 and N5 to the g2 track, N1 above it to nin
-    for unit in units["n2"] + units["n5"]:
-        bar = unit.gate_bar(y_high=g2_y[1])
-        d.via1(bar[0], g2_y[0], bar[1], g2_y[1])
-    n1 = units["n1"][0]
-    nin_y = (g2_y[1] + 1.0, g2_y[1] + 3.0)
-    bar = n1.gate_bar(y_high=nin_y[1])
-    d.box("met2", bar[0] - 0.5, nin_y[0], bar[1] + 0.5, nin_y[1])
-    d.via1(bar[0], nin_y[0], bar[1], nin_y[1])
-    d.label("met2", "nin", (bar[0] + bar[1]) / 2, (nin_y[0] + nin_y[1]) / 2)
+    # N2 drains up to x, gates up to g2
+    for unit in by_role["n2"]:
+        d.box("met2", unit.spine[0], unit.strip_centre(unit.drains[0]) - 0.4, unit.spine[1], x_y[1])
+        d.via2(unit.spine[0], x_y[0], unit.spine[1], x_y[1])
+        bar = unit.bars["g2"][0]
+        d.via1(bar[0], g2_y[0], bar[2], g2_y[1])
 
-    g2_left = units["n5"][0].gate_bar()[0] - 0.5
-    g2_right = units["n2"][-1].gate_bar()[1] + 0.5
+    # N5 gate riser to g2
+    bar = n5.bars["g2"][0]
+    middle = (bar[1] + bar[3]) / 2
+    d.via1(bar[0], middle - 1.0, bar[2], middle + 1.0)
+    d.box("met2", bar[0], middle - 1.0, bar[2], g2_y[1])
+    g2_left, g2_right = bar[0] - 0.5, by_role["n2"][-1].bars["g2"][0][2] + 0.5
     d.box("met2", g2_left, g2_y[0], g2_right, g2_y[1])
-    d.label("met2", "g2", (g2_left + g2_right) / 2, (g2_y[0] + g2_y[1]) / 2)
+    d.label("met2", "g2", (n1.x0 + n1.x1) / 2, (g2_y[0] + g2_y[1]) / 2)
 
-    # N3 gate on the lower x line
-    n3 = units["n3"][0]
-    bar = n3.gate_bar(y_high=x_y[0][1])
-    d.via1(bar[0], x_y[0][0], bar[1], x_y[0][1])
+    # N3 gate riser to x
+    bar = n3.bars["x"][0]
+    middle = (bar[1] + bar[3]) / 2
+    d.via1(bar[0], middle - 1.0, bar[2], middle + 1.0)
+    d.box("met2", bar[0], middle - 1.0, bar[2], x_y[1])
+    d.via2(bar[0], x_y[0], bar[2], x_y[1])
+    n3_riser_right = bar[2]
 
-    # N4, gate contacts outward, source collector facing the row
-    n4_x0 = len(ROW) * PITCH + 1.0
+    # N1b gate switches under N1: strips vss, g1b, nin from the bottom
+    switch_height = 2 * SWITCH_L + 3 * STRIP
+    switch = Island(d, n1.x0 + 1.6, -3.0 - switch_height, SWITCH_W, SWITCH_L, 2)
+    for finger, port in ((0, "range_h"), (1, "rangeb_h")):
+        low, high = switch.gate_y(finger)
+        bar = switch.gate_bar(low, high)
+        d.label("met1", port, (bar[0] + bar[1]) / 2, (low + high) / 2)
+
+    # xg1b_off's source on a local tap and on N1's collector
+    switch.tie_strip(0, "collector")
+    centre = switch.strip_centre(0)
+    tap = (switch.x1 + 1.0, centre - 0.6, switch.x1 + 2.2, centre + 0.6)
+    tap_strip(d, *tap)
+    d.cuts("mcon", *tap, 0.06, 0.06)
+    d.box("met1", *tap)
+    collector = n1.collector_x()
+    d.box("met1", tap[0], tap[1], collector[0] + 1.0, tap[3])
+    d.box("met1", collector[0], tap[1], collector[0] + 1.0, n1.strip_centre(0))
+
+    switch.strip_via1(1)
+    switch.strip_via1(2)
+
+    # nin: N1 drains down to the switch
+    d.box("met2", n1.spine[0], switch.strip_centre(2) - 0.4, n1.spine[1], n1.strip_centre(n1.drains[-1]) + 0.4)
+    d.label("met2", "nin", (n1.spine[0] + n1.spine[1]) / 2, -1.5)
+
+    # g1b: both stretches of N1b gate bar down to the switch
+    bars = n1.bars["g1b"]
+    for bar in bars:
+        middle = (bar[1] + bar[3]) / 2
+        d.via1(bar[0], middle - 1.0, bar[2], middle + 1.0)
+    top = max((bar[1] + bar[3]) / 2 for bar in bars) + 1.0
+    low = switch.strip_centre(1) - 0.4
+    d.box("met2", bars[0][0], low, bars[0][2], top)
+    d.box("met2", bars[0][0], low, switch.x1, low + 0.8)
+
+    # N4 above the tracks, gate contacts outward, source collector facing the array
     n4_nf, n4_w, n4_l = 16, 25.0, 1.0
-    n4_height = n4_nf * n4_l + (n4_nf + 1) * STRIP
-    n4 = Island(d, n4_x0, height / 2 - n4_height / 2, n4_w, n4_l, n4_nf, gate_side="right")
+    n4_x1 = array_right - (GATE_CONTACT[False] - 0.03 + BAR)
+    n4 = Island(d, n4_x1 - n4_w, g2_y[1] + 2.0, n4_w, n4_l, n4_nf, gate_side="right")
     for k in range(0, n4_nf + 1, 2):
         n4.tie_strip(k, "collector")
     spine = (n4.x0 + 4.0, n4.x1 - 4.0)
     for k in range(1, n4_nf + 1, 2):
         n4.strip_via1(k, *spine)
-    n4_collector = n4.collector_x()
-    tap_left = units["dummy"][-1].x1 + 1.5 + TAP
-    tap_right = n4.gate_bar()[1] + 1.0
-    tap_strip(d, tap_left, n4.y0 - 0.4 - TAP, tap_right, n4.y0 - 0.4)
-    tap_strip(d, tap_left, n4.y1 + 0.4, tap_right, n4.y1 + 0.4 + TAP)
-    d.box("met1", n4_collector[0], x_y[0][0], n4_collector[1], x_y[1][1])
-
-    # x lines over the N2 drains, from the first N2 to the N4 collector
-    x_left = units["n2"][0].x0 - 0.5
-    for low, high in x_y:
-        d.box("met2", x_left, low, n4_collector[1], high)
-        d.via1(n4_collector[0], low, n4_collector[1], high)
-    d.box("met2", n4_collector[0], x_y[0][0], n4_collector[1], x_y[1][1])
-    d.label("met2", "x", (n1.x0 + n1.x1) / 2, (x_y[1][0] + x_y[1][1]) / 2)
-
-    # guard ring round the row and N4; metal1 on its ends only
-    ring_x0 = row_left - 1.0
-    ring_x1 = n4.gate_bar(y_high=height + 6.0)[1] + 1.0
-    ring = guard_ring(d, ring_x0, -0.5, ring_x1, height + 0.5, ("left", "right"))
-    for x0, x1 in ((ring[0], ring[0] + TAP), (ring[2] - TAP, ring[2])):
-        d.box("met1", x0, STRAP_BOTTOM, x1, 0)
-        d.via1(x0 - 0.5, STRAP_BOTTOM, x1 + 0.5, BUS_Y[1] - 0.5)
-        d.box("met1", x0 - 0.5, STRAP_BOTTOM, x1 + 0.5, BUS_Y[1] - 0.5)
-
-    # out up the drain spine, g4 up the N4 gate bar
-    top_y = height + 6.0
-    d.box("met2", spine[0], n4.y0, spine[1], top_y)
-    d.label("met2", "out", (spine[0] + spine[1]) / 2, top_y - 1.0)
+    d.box("met2", spine[0], n4.y0, spine[1], n4.y1)
+    d.label("met2", "out", (spine[0] + spine[1]) / 2, (n4.y0 + n4.y1) / 2)
     bar = n4.gate_bar()
-    d.label("met1", "g4", (bar[0] + bar[1]) / 2, top_y - 1.0)
+    d.label("met1", "g4", (bar[0] + bar[1]) / 2, (n4.y0 + n4.y1) / 2)
+    n4_collector = n4.collector_x()
+    d.box("met1", n4_collector[0], x_y[0], n4_collector[1], n4.strip_centre(n4_nf) + 0.4)
+    d.box("met2", n4_collector[0], x_y[0], n4_collector[1], x_y[1])
+    d.via1(n4_collector[0], x_y[0], n4_collector[1], x_y[1])
+    d.via2(n4_collector[0], x_y[0], n4_collector[1], x_y[1])
+    tap_strip(d, n4_collector[0], n4.y0 - 0.4 - TAP, bar[1] + 1.0, n4.y0 - 0.4)
 
-    # vss bus
-    bus_x0, bus_x1 = ring[0] - 0.5, ring[2] + 0.5
-    d.box("met2", bus_x0, BUS_Y[0], bus_x1, BUS_Y[1])
-    d.box("met3", bus_x0, BUS_Y[0], bus_x1, BUS_Y[1])
-    straps = sorted([unit.collector_x() for group in units.values() for unit in group]
-                    + [(ring[0] - 0.5, ring[0] + TAP + 0.5), (ring[2] - TAP - 0.5, ring[2] + 0.5)])
-    edges = [bus_x0] + [x for strap in straps for x in strap] + [bus_x1]
-    for left, right in zip(edges[::2], edges[1::2]):
-        if right - left > 1.5:
-            d.via2(left + 0.3, BUS_Y[0], right - 0.3, BUS_Y[1])
-    d.label("met3", "vss", n1.x0 + UNIT_W / 2, (BUS_Y[0] + BUS_Y[1]) / 2)
+    # x track over the array, from the first N2 to N3's gate
+    x_left = by_role["n2"][0].spine[0]
+    x_right = max(n3_riser_right, n4_collector[1])
+    d.box("met3", x_left, x_y[0], x_right, x_y[1])
+    d.label("met3", "x", (n1.x0 + n1.x1) / 2, (x_y[0] + x_y[1]) / 2)
+
+    # guard ring round the array and N4; metal1 on its sides only
+    ring = guard_ring(d, units[0].x0 - 6.0, reg_y[0] - 1.5, array_right + 1.0, n4.y1 + 0.4, ("left", "right"))
+    for x0, x1 in ((ring[0], ring[0] + TAP), (ring[2] - TAP, ring[2])):
+        d.box("met1", x0 - 0.5, bus_y[0], x1 + 0.5, bus_y[1])
+        d.box("met2", x0 - 0.5, bus_y[0], x1 + 0.5, bus_y[1])
+        d.via1(x0 - 0.5, bus_y[0], x1 + 0.5, bus_y[1])
+        d.via2(x0 - 0.5, bus_y[0], x1 + 0.5, bus_y[1])
+
+    # vss bus across the array at mid-height
+    d.box("met3", ring[0] - 0.5, bus_y[0], ring[2] + 0.5, bus_y[1])
+    collector = n1.collector_x()
+    d.label("met3", "vss", (collector[0] + collector[1]) / 2, (bus_y[0] + bus_y[1]) / 2)
 
     # P1 and P2 in their own well left of the ring, AABB along y
     p_nf, p_w, p_l = 8, 15.0, 2.0
-    p_height = p_nf * p_l + (p_nf + 1) * STRIP
     p_x0 = ring[0] - 6.0 - 1.0 - BAR - p_w
-    p_y0 = -4.0
-    pmos = Island(d, p_x0, p_y0, p_w, p_l, p_nf, gate_side="right", pmos=True)
+    pmos = Island(d, p_x0, reg_y[0] - 1.0, p_w, p_l, p_nf, gate_side="right", pmos=True)
     bias_strips, reg_strips = (1, 7), (3, 5)
     for k in range(0, p_nf + 1, 2):
         pmos.tie_strip(k, "collector")
@@ -357,8 +416,6 @@ def draw(name="drccm_core"):
     p_spine = (pmos.x0 + 4.0, pmos.x1 - 4.0)
     for k in reg_strips:
         pmos.strip_via1(k, *p_spine)
-    reg_y = (-3.0, -2.0)
-    bias_y = (-1.6, -0.6)
     d.box("met2", p_spine[0], reg_y[0], p_spine[1], pmos.strip_centre(reg_strips[-1]) + 0.4)
     p_collector = pmos.collector_x()
     d.box("met1", p_collector[0], pmos.y0 - 0.6, p_collector[1], pmos.y1 + 0.6)
@@ -368,32 +425,22 @@ def draw(name="drccm_core"):
     d.box("nwell", well[0] - 0.33, well[1] - 0.33, well[2] + 0.33, well[3] + 0.33)
     d.label("met1", "vdd", (p_collector[0] + p_collector[1]) / 2, (pmos.y0 + pmos.y1) / 2)
 
-    # bias: N5 drain to the P gate bar
-    n5 = units["n5"][0]
-    n5_stub = drain_stub(d, n5, bias_y[0])
-    d.box("met2", p_bar[0], bias_y[0], n5_stub[1], bias_y[1])
+    # bias: N5 drains down to the P gate bar
+    d.box("met2", n5.spine[0], bias_y[0], n5.spine[1], n5.strip_centre(n5.drains[-1]) + 0.4)
+    d.box("met2", p_bar[0], bias_y[0], n5.spine[1], bias_y[1])
     d.via1(p_bar[0], bias_y[0], p_bar[1], bias_y[1])
 
-    # reg: N3 drain to the P2 drains
-    n3_stub = drain_stub(d, n3, reg_y[0])
-    d.box("met3", p_spine[0], reg_y[0], n3_stub[1], reg_y[1])
-    d.via2(n3_stub[0], reg_y[0], n3_stub[1], reg_y[1])
+    # reg: N3 drains down and under the array to the P2 drains
+    d.box("met2", n3.spine[0], reg_y[0], n3.spine[1], n3.strip_centre(n3.drains[-1]) + 0.4)
+    d.box("met3", p_spine[0], reg_y[0], n3.spine[1], reg_y[1])
+    d.via2(n3.spine[0], reg_y[0], n3.spine[1], reg_y[1])
     d.via2(p_spine[0], reg_y[0], p_spine[1], reg_y[1])
-    d.label("met3", "reg", (p_spine[1] + n5.x0) / 2, (reg_y[0] + reg_y[1]) / 2)
+    d.label("met3", "reg", (p_spine[1] + ring[0]) / 2, (reg_y[0] + reg_y[1]) / 2)
 
     # one thick-oxide marker over everything
     extent = d.cell.dbbox()
     d.box("hvi", extent.left - 0.5, extent.bottom - 0.5, extent.right + 0.5, extent.top + 0.5)
     return d
-
-
-def drain_stub(d, unit, y_low):
-    """A quarter unit's first drain strip, taken down in metal2 to y_low; returns the stub's x span."""
-    centre, half = unit.strip_centre(0), unit.strip_width / 2
-    stub = (unit.x0 + 8.0, unit.x0 + 11.0)
-    unit.strip_via1(0, *stub)
-    d.box("met2", stub[0], y_low, stub[1], centre + half)
-    return stub
 
 
 def main():
