@@ -23,7 +23,7 @@ xn1b8 nin g1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1
 * At W 0.42 um, L 4 um the gate lagged nin at a channel switch at ss_cold, N1a alone took 50 uA,
 * and the joining pin rose to 5 V.
 xg1b_on nin rangeb_h g1b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L 0.5, so N1b's gate follows nin within a channel switch at ss_cold and 3.0 V; leaks about 20 pA from nin when off at ff_hot
-xg1b_off g1b range_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds N1b off at vss in the low range, off in the high range with g1b at nin
+xg1b_off g1b range_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xg1b_on, on the same diffusion, holds N1b off in the low range
 
 * output mirror, a hundred instances in ten units of ten, each drawing its own mismatch
 xn2a0 x g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; copy of an N1 instance

@@ -61,8 +61,8 @@ PAIR_ROLES = {
 GATE_NET = {"n2": "g2", "n5": "g2", "n1b": "g1b", "n1a": "nin", "n3": "x", "dummy": "vss"}
 
 # N1b gate switches, two fingers on one island
-SWITCH_W = 0.42
-SWITCH_L = 4.0
+SWITCH_W = 1.0
+SWITCH_L = 2.0
 
 
 class Drawing:
