@@ -142,6 +142,10 @@ Curves
 
    Gain against input current at pad 2.3 V, each corner at its own temperature: the transistor path (points) and the fitted model (lines), from the model bench of the run above. The shaded band is the limit from 1 uA to 50 uA.
 
+.. figure:: gain100_vs_current.png
+
+   The same in the low range (gain 100), from the ``model100`` bench of the run above. The limit is 98 to 102 from 50 nA to 5 uA.
+
 .. figure:: gain_vs_pad.png
 
    Gain against pad voltage at ss_cold and ff_hot, from the same runs. Inside the window (shaded) the gain moves by under 0.001%. The loss below about 1.6 V at 50 and 70 uA is the headroom of the output stack.

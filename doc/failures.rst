@@ -23,7 +23,7 @@ Over 30 mismatch samples at tt the join error has a sigma of 0.64 mV, and settli
 
 Copier offset over mismatch
 ---------------------------
-Row ``settling_mismatch``, 20 us over 30 samples at tt, and a join-error sigma of at most 0.35 mV over 100 samples (``make settling100``, seed 11). Before this change the 100-sample run read 8.0 to 21.5 us with a join-error sigma of 0.54 mV, one sample past 20 us. A 1 mV step on each device's gate, scaled by the kit's threshold spread, split the random offset into the pair's 0.49 mV, the loads' 0.21 mV and the NMOS cascodes' 0.16 mV (the loads sit close to triode, so the cascodes' threshold moves their current). This estimate matched the sample runs within 0.01 mV and was used to screen every attempt below.
+Row ``settling_mismatch``, 20 us over 30 samples at tt, and a join-error sigma of at most 0.35 mV over 100 samples (``make settling_mismatch100``, seed 11). Before this change the 100-sample run read 8.0 to 21.5 us with a join-error sigma of 0.54 mV, one sample past 20 us. A 1 mV step on each device's gate, scaled by the kit's threshold spread, split the random offset into the pair's 0.49 mV, the loads' 0.21 mV and the NMOS cascodes' 0.16 mV (the loads sit close to triode, so the cascodes' threshold moves their current). This estimate matched the sample runs within 0.01 mV and was used to screen every attempt below.
 
 1. Loads at L 50 um: the kit's NMOS cards stop at L 20 um, so every sample failed.
 2. Loads widened to W 200 L 20 with a 2.5 times pair: 0.343 mV against 0.355 mV with the old loads. At L 20 a wider load gains in gm what it loses in threshold spread.
@@ -32,7 +32,7 @@ Row ``settling_mismatch``, 20 us over 30 samples at tt, and a join-error sigma o
 5. A pair of W 380, the cascodes at four times their area and 8 pF in series with a 6.2 kohm res_high_po (a zero near 3 MHz): the idle margin came back to 65.7 deg or more, but ``enable_settling`` read 32.9 us at ss_cold. In the enable case x collapses and g4 kicks late in the pre window, and the wide pair's gate and well capacitance pull nin about 30 mV under its final value, which has not recovered when pre falls. With 10.4 pF it read 30.4 us and with 12.8 pF 23.0 us.
 6. The pair at W 420 L 10 (4200 um2), the NMOS cascodes at W 80 L 4 (four times their area, same W/L), the loads as they were and 12.5 pF of compensation: a join-error sigma of 0.30 mV over 100 samples (seed 11) and every row met on the landed mux, but with less margin. ``copier_pm_200n`` read 57.6 deg at fs_cold_hv, ``pad_recovery`` 18.1 us at ff_hot (it read 6.2 us), and ``settling`` 15.6 us at ss_cold. With the guarded mux beside it, ``enable_settling`` read 18.9 us at ss_cold, and 22.4 us or 28.5 us with the guard line held off or held on throughout (``enable`` bench at ss_cold on scratch copies), so the row sat on an edge that any small change moved.
 7. The cause was the pair's well, which was tied to the tail. In weak inversion most of the gate capacitance goes to the body, so the whole 4200 um2 coupled nin to the tail, and the tail follows the lower input. When x collapses late in the enable window, g2 and cout are kicked down, the tail follows cout and pulls nin about 30 mV under its final value, and nin has not recovered when pre falls. With the well on vdd the same design enabled in 8.1 us at ss_cold, but the gate capacitance then loads nin, which read 4.19 pF at ss_cold against the 4 pF of the ``nin_cap_200n`` row (``oppoint`` bench).
-8. Kept: the well on vdd and the pair at W 340 L 10 (3400 um2), with the cascodes and compensation of attempt 6. nin reads 3.78 pF at ss_cold, and CI's 30 samples read a join-error sigma of 0.307 mV (0.326 mV at W 300, 0.277 mV at W 420, all with the well on vdd; ``settling`` bench at tt). Over 100 samples (``make settling100``, seed 11) settling takes 8.0 to 16.5 us, inside the 20 us with 3.5 us to spare, but the join-error sigma reads 0.374 mV, over the 0.35 mV aimed at. The static estimate gives 0.331 mV, of which the pair is 0.291 mV (its threshold spread alone) and the loads 0.146 mV, so the pair's area, which the ``nin_cap_200n`` row now bounds, is what is left to trade.
+8. Kept: the well on vdd and the pair at W 340 L 10 (3400 um2), with the cascodes and compensation of attempt 6. nin reads 3.78 pF at ss_cold, and CI's 30 samples read a join-error sigma of 0.307 mV (0.326 mV at W 300, 0.277 mV at W 420, all with the well on vdd; ``settling`` bench at tt). Over 100 samples (``make settling_mismatch100``, seed 11) settling takes 8.0 to 16.5 us, inside the 20 us with 3.5 us to spare, but the join-error sigma reads 0.374 mV, over the 0.35 mV aimed at. The static estimate gives 0.331 mV, of which the pair is 0.291 mV (its threshold spread alone) and the loads 0.146 mV, so the pair's area, which the ``nin_cap_200n`` row now bounds, is what is left to trade.
 9. A well driven by a small PMOS follower of nin, so that the pair's gate capacitance is bootstrapped without the tail's kick, with the pair back at W 420: nin read 2.10 pF at ss_cold, but ``enable_settling`` read 29.1 us at ss_cold and ``copier_pm_200n`` 58.0 deg at fs_cold_hv (``enable``, ``oppoint`` and ``copier`` benches on a scratch copy). Not kept.
 10. The crossings found the copier too slow at ss, 125 C and 3.0 V (``signoff sim signoff/crossings/crossings.toml BENCH --corner ss_hot_lv``), where the resistor bias gives the least current: with attempt 8, ``settling`` read 23.9 us with 2.5 mV of join error and ``enable_settling`` 21.9 us, and ``enable_settling`` 20.04 us at ff, 125 C, 3.0 V (``ff_hot_lv``). The landed copier had read 8.1 and 12.4 us at ss_hot_lv. The copier is not settled when pre falls, because 12.5 pF on the same tail current settles more slowly: with 8 pF the join error halved (16.1 us), and with the guard line held off nothing changed.
 11. A tail of six times the bias branch (W 60 L 4), since in weak inversion every pole of the copier scales with its current and the phase margin stays: ``settling`` read 9.8 us and ``enable_settling`` 16.8 us at ss_hot_lv, but ``enable_settling`` read 35.2 us at fs_cold_hv, a locked corner, and the systematic join error at ff_hot rose to 0.71 mV (10.4 us). Eight times the bias branch left 1.7 mV at ff_hot (18.5 us), where the loads run out of room under the output. Not kept: attempt 8 stands, and the three crossing misses stand in ``signoff/pending``. A copier bias that does not follow the supply, planned with the drawing of the precharge block, is the next step.
@@ -97,3 +97,21 @@ The function bench is meant to drive the port by key frames through the synthesi
 1. With the kit's cells as they are, a flip-flop's inner nodes carry no diffusion or wiring capacitance, and their charge falls below ngspice's charge tolerance, so the timestep control does not see them. A long step across a clock edge then left latches in wrong states. With trtol 1 alone the port never turned on (five shift bits lost), and with trtol 1 and chgtol 1e-15 over the whole run every frame committed, but a run that kept the serial clock running through every 8 us pre window passed signoff's 30 minutes.
 2. Breakpoints after every tester edge, from sources that drive nothing, were meant to keep the steps short only while the cells switch. With 2.25 ns of breakpoints the second frame lost a clock edge. With breakpoints every 0.5 ns for 10 ns after every edge, a two-frame trial committed both frames at tt, but the whole bench then committed no frame at tt and stopped at ss_cold with "timestep too small" (``make frames``), while fs_cold_hv and ff_hot passed.
 3. trtol 1 and chgtol 1e-15 with KLU and bypass, the serial clock running through the first pre window only and stopping one byte after the 24th bit in the others, and the pad read 25 to 30 us after the wrong key: 0.051% and 12.5 nA at tt, 0.049% and 13.0 nA at ss_cold, 0.062% and 9.3 nA at fs_cold_hv, 0.049% and 5.9 nA at ff_hot, at about 15 minutes a corner. That would take CI past its 30 minutes beside the other benches (the whole of CI took 28.7 minutes without it), so the bench runs as ``make frames``, and the locked function rows are judged in CI by the bench that drives the port's control pins.
+
+N1b gate switch too weak
+------------------------
+Row ``mux_pin_step``, 500 mV, in the gain-10 path after the low range was added. The first N1b gate switch was an NMOS of W 0.42 um, L 4 um, the least that carries no DC current. At ss_cold and 3.0 V its gate has only about 0.6 V of overdrive with nin near 1.3 V, so it charges N1b's 2.8 pF of gate at about 0.4 V/us. At a switch from the 200 nA channel back to the 50 uA one, N1b's gate lagged nin, N1a alone had to sink 50 uA, nin rose to 1.64 V and the joining pin to 5.3 V: 3678 mV (``signoff sim signoff/jura_probe.toml mux_switch --corner ss_cold --schematic``). Switches of W/L 0.5 and more bring the step back to 323 mV (W 1 um L 2 um 323.7 mV, W 2 um L 2 um 323.6 mV, W 4 um L 1 um 322.8 mV). We took W 1 um, L 2 um for both switches of the pair, which leak about 20 pA from nin at ff_hot when off (0.56 to 1.3 V across, gate at source, junctions included).
+
+Range-ratio calibration current
+-------------------------------
+Row ``gain100_calibrated``, a sigma of 0.7% for the 50 nA read after the range ratio is divided out. Over 30 samples at tt (``signoff sim signoff/jura_probe.toml mismatch100 --corner tt --schematic --samples 30``, with every overlap current printed) the calibrated sigma was 0.582% with the ratio read at 200 nA, 0.769% at 500 nA, 0.929% at 1 uA, 1.06% at 2 uA and 1.18% at 5 uA, against 0.89% for the uncalibrated gain at 500 nA. The higher the calibration current, the more N1a's gm/Id there differs from its value at 50 nA, so less of its offset cancels. The procedure and the bench use 200 nA, the lowest current of the overlap.
+
+Simulation time of the redrawn core
+-----------------------------------
+Every mirror device as the same two-finger instance took the extracted core from 78 devices and 1081 resistors to 326 devices and 4202 resistors. Under the signoff's ngspice settings (HSPICE compatibility) almost every DC point of the extracted core fails its first Newton solve and falls back to gmin stepping. The core bench's 2100 linear points took 13.6 minutes a corner, and the gain bench 10.6 minutes at tt against 4.3 before, which would take CI past 30 minutes.
+
+1. Iteration and tolerance options on a short core sweep (112 points, 31 s): itl2 of 20 or 500, gmin 1e-15, rshunt, vntol, reltol, abstol, pivtol, pivrel and the Sparse solver changed nothing or made it slower, and gminsteps 0 took 53 s.
+2. The 357 resistors above 1 Gohm that Magic's network reduction leaves in parallel with short paths: removing them changed nothing (29 s).
+3. Without HSPICE compatibility the same sweep took 6.3 s, with the same figures, but it also changed the mismatch draws (8 samples at tt: 9.9507 to 10.026 against 9.9677 to 10.028), so the compatibility mode was kept.
+4. KLU as the solver (``spice.options = "klu"``): 16.4 s on the short sweep with the same figures, and the gain bench at tt 7.4 minutes with every figure equal to 5 digits. Taken for both configurations, since no bench uses ``.noise``.
+5. The core bench sweeps the gain bench's twelve currents (1 to 50 uA, about 1.43 times apart) and ten low-range currents (50 nA to 5 uA, about 1.67 times apart) instead of a linear grid: 1.7 minutes a corner (``signoff sim signoff/drccm_core.toml core --corner ff_hot``), 0.053% and 0.269% at ff_hot against 0.0553% and 0.229% on the linear grid.

@@ -23,21 +23,23 @@ CORNERS = {"tt": 27.0, "ss_cold": -40.0, "fs_cold_hv": -40.0, "ff_hot": 125.0}
 KELVIN = 273.15
 
 
-def read_params(path: Path) -> dict:
+def read_params(path: Path, suffix: str = "") -> dict:
     params = {}
     for line in path.read_text().splitlines():
         name, value = (part.strip() for part in line.split("="))
-        params[name] = float(value)
+        if suffix and not name.endswith(suffix):
+            raise ValueError(f"{path}: {name} lacks the suffix {suffix}")
+        params[name[:len(name) - len(suffix)]] = float(value)
     if set(params) != set(model_fit.NAMES):
         raise ValueError(f"{path}: parameters differ from the model's")
     return params
 
 
-def model_runs(run: Path):
+def model_runs(run: Path, bench: str = "model", suffix: str = ""):
     for corner, temp in CORNERS.items():
-        folder = run / "spec/model" / corner
+        folder = run / "spec" / bench / corner
         data = np.loadtxt(folder / "path.txt", ndmin=2)
-        yield corner, temp, data, read_params(folder / "params.txt")
+        yield corner, temp, data, read_params(folder / "params.txt", suffix)
 
 
 def gain_against_current(run: Path, out: Path):
@@ -59,6 +61,30 @@ def gain_against_current(run: Path, out: Path):
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "gain_vs_current.png")
+    plt.close(figure)
+
+
+def gain100_against_current(run: Path, out: Path):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, temp, data, params in model_runs(run, "model100", "_low"):
+        at = (data[:, 0] == temp) & np.isclose(data[:, 2], 2.3)
+        if not at.any():
+            raise ValueError(f"model100 at {corner}: no point at {temp} C and pad 2.3 V")
+        order = np.argsort(data[at, 4])
+        iin, ipad = data[at, 4][order], data[at, 3][order]
+        line, = axes.semilogx(iin * 1e6, ipad / iin, "o", markersize=4, label=f"{corner} transistors")
+        sweep = np.logspace(np.log10(50e-9), np.log10(5e-6), 200)
+        model = model_fit.pad_current(params, sweep, 2.3, temp + KELVIN, gain=model_fit.GAIN_LOW)
+        axes.semilogx(sweep * 1e6, model / sweep, "-", color=line.get_color(), linewidth=1, label=f"{corner} model")
+    axes.axhspan(98, 102, color="0.92", zorder=0)
+    axes.set_xlabel("input current (uA)")
+    axes.set_ylabel("gain Ipad / Iin")
+    axes.set_ylim(99, 100.5)
+    axes.set_title("Low range: gain at pad 2.3 V, each corner at its own temperature")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "gain100_vs_current.png")
     plt.close(figure)
 
 
@@ -132,6 +158,7 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     gain_against_current(args.run, args.out)
+    gain100_against_current(args.run, args.out)
     gain_against_pad(args.run, args.out)
     settling(args.run, args.out)
     mismatch(args.mismatch, args.out)
