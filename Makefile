@@ -28,11 +28,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when both are done.
 signoff: pending layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	failed=0; for entry in $$pids; do \
+	  config=$${entry#*:}; name=$$(basename $$config .toml); \
+	  wait $${entry%%:*} || failed=1; \
+	  echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"

@@ -37,7 +37,7 @@ CUTS = {
 
 STRIP = 0.29          # source/drain strip between gates, one licon wide
 GATE_CONTACT = {False: 0.19, True: 0.235}   # poly licon to n or p diffusion
-BAR = 1.14            # gate bar width in metal1
+BAR = 0.5             # gate bar width in metal1, the least that holds a via1, to keep g2 light
 COLLECTOR = 2.0       # source collector and strap width in metal1
 TAP = 0.5             # guard ring width
 

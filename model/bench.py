@@ -19,7 +19,9 @@ FIT_CURRENTS = (100e-9, 200e-9, 500e-9, 2e-6, 10e-6, 30e-6, 70e-6)
 CHECK_CURRENTS = (300e-9, 1e-6, 5e-6, 20e-6, 50e-6)
 STRETCH_CURRENTS = (50e-9,)
 FIT_PADS = (1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 2.3, 2.8)
-PADS = tuple(np.round(np.arange(2.8, 1.2999, -0.05), 4))
+# The fit uses only the 0.1 V steps, so the sweep takes those alone and the comparison keeps the
+# window's other 0.1 V points; the 0.05 V steps doubled the bench's time on the redrawn core.
+PADS = tuple(np.round(np.arange(2.8, 1.2999, -0.1), 4))
 WINDOW = (1.8, 2.8)
 AGREEMENT = (200e-9, 50e-6)
 STRETCH = (50e-9, 70e-6)
