@@ -115,3 +115,13 @@ Every mirror device as the same two-finger instance took the extracted core from
 3. Without HSPICE compatibility the same sweep took 6.3 s, with the same figures, but it also changed the mismatch draws (8 samples at tt: 9.9507 to 10.026 against 9.9677 to 10.028), so the compatibility mode was kept.
 4. KLU as the solver (``spice.options = "klu"``): 16.4 s on the short sweep with the same figures, and the gain bench at tt 7.4 minutes with every figure equal to 5 digits. Taken for both configurations, since no bench uses ``.noise``.
 5. The core bench sweeps the gain bench's twelve currents (1 to 50 uA, about 1.43 times apart) and ten low-range currents (50 nA to 5 uA, about 1.67 times apart) instead of a linear grid: 1.7 minutes a corner (``signoff sim signoff/drccm_core.toml core --corner ff_hot``), 0.053% and 0.269% at ff_hot against 0.0553% and 0.229% on the linear grid.
+
+Line time constant of the redrawn core
+--------------------------------------
+Row ``line_tau_200n``, 9 us: the joined line's capacitance (nin and g2) over gm1 at 200 nA. The core redrawn as 121 identical two-finger instances put about 1 pF more on g2 than the core of ten-finger units (22.82 against 21.85 pF at ff_hot), of which the extraction gives 1.24 pF of wiring to vss and 0.46 pF to x. N2's gate area and gm1 are unchanged.
+
+1. The core as first drawn: 9.21 us at ff_hot (the full run), 7.58 us at tt.
+2. Gate bars of 0.5 um instead of 1.14 um on every column: 9.18 us (``signoff sim signoff/jura_probe.toml oppoint --corner ff_hot``). Kept.
+3. N5 and N3 as two instances instead of three, 0.2 pF less gate on g2: 9.10 us on the same bench. Not kept, because it lowers the regulation loop's bias by a third, and the loop and settling rows were not run on it.
+
+Settling (8.0 to 8.2 us) and enable_settling are met at every corner, so the row stands in ``signoff/pending`` with its figure. A lighter g2 needs the units redrawn with less wiring along the 286 um columns, which comes with the next drawing of the core.
