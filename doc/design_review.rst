@@ -28,9 +28,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 3
      - Gain sigma at 5 uA near 0.42% with the first unit size, so about one seed in twelve reads above 0.5%.
      - medium
-     - Unit of W 76 um and L 14 um (1064 um2).
+     - Unit of W 76 um and L 14 um (1064 um2), drawn as ten two-finger instances of W 7.6 um.
      - ``gain_mismatch`` row (30 samples), ``make mismatch300`` (300 samples, seed 7), and the ``n1_gm_over_id_5u`` row.
-     - 0.316% over CI's 30 samples and 0.339% over 300 samples on the extracted core (``signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed 7``). gm/Id of N1 at 5 uA is 12.1 /V at tt and 15.1 /V at fs_cold_hv. Met.
+     - 0.291% over CI's 30 samples and 0.315% over 300 samples on the redrawn, extracted core (``make mismatch300``, seed 7). Met.
    * - 4
      - At ss_cold a W/L 10 series mux pair drops 0.16 to 0.2 V, and a break-before-make switch lets a 50 uA source ramp its 0.3 pF pin at about 170 V/us.
      - medium
@@ -91,7 +91,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - The unit area is kept and judged by a 300-sample run outside CI.
      - ``make mismatch300`` (300 samples at tt, seed 7), written down in the README.
-     - 0.339% over 300 samples against CI's 0.316% over 30, on the extracted core (``make mismatch300``). Met.
+     - 0.315% over 300 samples against CI's 0.291% over 30, on the redrawn, extracted core (``make mismatch300``). Met.
    * - 14
      - One wildcard pending row hid every met spec row, so a regression could not fail CI.
      - medium
@@ -103,7 +103,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - The core is drawn with equal source straps and extracted with its wiring resistance; every bench of the models configuration simulates that netlist.
      - ``core_gain`` row in ``signoff/drccm_core.toml``, with the layout fault ``n2_strap_on_ring``; every locked row on the extracted core.
-     - Core gain error at most 0.062% (fs_cold_hv). The strap fault reads 2.9 to 4.0% and is caught. Met.
+     - Core gain error at most 0.053% (ff_hot) on the core redrawn as identical instances, 2581 fF of wiring. The strap fault reads 1.80 to 2.55% and is caught. Met.
    * - S1
      - (second review, case 1) The gain rows on a capacitance-only extraction cannot see a source-return resistance.
      - medium
@@ -138,9 +138,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 16
      - (later work) In the low range a drain switch on N1b, W 40 um L 2 um with its gate at 0 V, leaks 0.58 nA at ff_hot with 0.56 V across it, 1.2% of 50 nA, around N1a.
      - high
-     - Switch N1b's gate, not its drain: a small long-channel NMOS joins it to nin for the gain of 10 and a pull-down holds it at vss for the gain of 100.
-     - The gain100 row at ff_hot on the extracted core, with the low-range bench printing the current into N1b.
-     - Open: the low range is not built yet.
+     - N1b's gate is switched, not its drain. An NMOS of W 1 um, L 2 um joins it to nin for the gain of 10, and a second one pulls it to vss for the gain of 100. The first choice, W 0.42 um L 4 um, was too slow to follow nin at a channel switch (see the design failures).
+     - Project rows ``gain100_min``, ``gain100_max`` and ``input_loss100`` at every corner on the extracted core (``gain100`` bench), and the core's own low-range loss at 50 nA (``core`` bench, figure ``loss100_50n_na``), which holds what N1b's off channels, the gate switches and the junctions on nin take.
+     - The low range reads 99.55 to 99.997 over the four corners with quiet and busy neighbours, lowest at ff_hot and 50 nA, and its input loss is 0.204 nA at ff_hot (0.027 to 0.036 nA elsewhere). The core alone loses 0.115 nA at ff_hot in the low range, mostly the junctions of N1b's drains on nin. Fixed.
    * - 17
      - Leakage at nin is not divided by the gain: at ff_hot and 50 nA the landed circuit lost 1.1 to 2.2 nA between the pin and N1, and under 0.1 nA at the pad, so the stretch row's miss was input loss, not pad leakage.
      - high
@@ -162,9 +162,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 20
      - (later work) A one-finger N1a cannot share drain strips inside a ten-finger unit, so it would differ from the N2 fingers.
      - low
-     - Every mirror device as the same two-finger instance (W 7.6 um, L 14 um), N1a the centre pair of N1's unit.
-     - The core's LVS and the gain100 row on the extracted core.
-     - Open: the low range is not built yet.
+     - Every mirror device is the same two-finger instance (W 7.6 um, L 14 um), and every unit is one column of ten of them on shared drain strips. N1a is the fifth pair of N1's unit, at the array's centre column, half a pair pitch below the centre, since ten pairs have no middle pair.
+     - The core's LVS, ``core_gain`` and ``core_gain100`` in ``signoff/drccm_core.toml``, and the gain100 rows on the extracted core.
+     - LVS matches 121 devices and 10 ports. ``core_gain`` reads 0.017 to 0.053% and ``core_gain100`` 0.065 to 0.269% over the four corners, and the strap fault moves the gain by 1.80 to 2.55% and is caught. Fixed.
    * - 21
      - A quiet neighbour drains nin at 125 C: at ff_hot with the other channels at 0 A the landed circuit read -1.02% at 200 nA and -4.16% at 50 nA, against -0.48% and -2.05% with them at 50 uA. A deselected L 0.5 um switch has a quiet pin near 0 V on one side and 0.6 V of nin on the other, and the selected channel's park switch leaks into its idle dummy.
      - high
@@ -195,5 +195,11 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - The tt target draws the core first and fails when signoff fails or a bench prints no figure.
      - A fresh clone, ``make``.
      - On a fresh clone with an empty HOME, ``make`` drew the core and printed one figure line for each of the 17 benches, exit 0, in 16.1 minutes. Fixed.
+   * - 26
+     - (later work) A ratio of unequal instances moves at the corners: N2 as ten instances of W 76 um, nf 20 against an N1a of W 7.6 um, nf 2 read a gain of 103.75 at fs_cold_hv and 50 nA, while tt read 100.02, because the kit's combined models shift a device by its instance width.
+     - high
+     - The gain is set by a count of identical instances: N1a one, N1b nine, N2 a hundred, N5 and N3 three each, all W 7.6 um, L 14 um, nf 2. The extraction splits every finger into a device of W 3.8 um, so the extracted ratio is also a count of equal devices.
+     - Project rows ``gain100_min`` and ``gain100_max`` at the four corners on the extracted core, ``gain100_mismatch`` and ``gain100_calibrated`` (30 samples at tt), and the core's LVS.
+     - The low range's gain reads 99.55 to 99.997 at the four corners with the extracted core, against the trial's 103.75 at fs_cold_hv. Over 30 samples at tt its sigma over mean is 0.98% at 500 nA, and the 50 nA read after the range ratio at 200 nA has a sigma of 0.65% (limit 0.7%). Fixed.
 
-Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 25 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel).
+Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel).

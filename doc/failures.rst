@@ -125,3 +125,12 @@ Row ``line_tau_200n``, 9 us: the joined line's capacitance (nin and g2) over gm1
 3. N5 and N3 as two instances instead of three, 0.2 pF less gate on g2: 9.10 us on the same bench. Not kept, because it lowers the regulation loop's bias by a third, and the loop and settling rows were not run on it.
 
 Settling (8.0 to 8.2 us) and enable_settling are met at every corner, so the row stands in ``signoff/pending`` with its figure. A lighter g2 needs the units redrawn with less wiring along the 286 um columns, which comes with the next drawing of the core.
+
+CI time with the redrawn core
+-----------------------------
+With the low range's benches on the redrawn core, ``.ci/run`` took about 33 minutes on a clean clone (the two configurations one after the other, the model fault last with four of eight cores busy).
+
+1. The model bench's pad grid at 0.1 V instead of 0.05 V: no gain (6.1 to 6.7 minutes a corner either way, since the larger steps fall back to gmin stepping more often), so the 0.05 V grid was kept.
+2. Both configurations side by side in ``make signoff``: the core's configuration (about 4 minutes) no longer runs ahead of the port's.
+3. The low range's rows listed first among our own rows, so their benches (gain100 about 4.5 minutes a corner, model100 about 2.5) start early instead of last.
+4. The model bench runs two temperatures at a time, because its planted fault runs after every other bench with half the cores idle.

@@ -42,50 +42,38 @@ def model_runs(run: Path, bench: str = "model", suffix: str = ""):
         yield corner, temp, data, read_params(folder / "params.txt", suffix)
 
 
-def gain_against_current(run: Path, out: Path):
+def gain_curves(run: Path, out: Path, bench: str, suffix: str, gain: float, currents, limits, ylim, title, name):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner, temp, data, params in model_runs(run):
+    for corner, temp, data, params in model_runs(run, bench, suffix):
         at = (data[:, 0] == temp) & np.isclose(data[:, 2], 2.3)
+        if not at.any():
+            raise ValueError(f"{bench} at {corner}: no point at {temp} C and pad 2.3 V")
         order = np.argsort(data[at, 4])
         iin, ipad = data[at, 4][order], data[at, 3][order]
         line, = axes.semilogx(iin * 1e6, ipad / iin, "o", markersize=4, label=f"{corner} transistors")
-        sweep = np.logspace(np.log10(50e-9), np.log10(70e-6), 200)
-        model = model_fit.pad_current(params, sweep, 2.3, temp + KELVIN)
+        sweep = np.logspace(np.log10(currents[0]), np.log10(currents[1]), 200)
+        model = model_fit.pad_current(params, sweep, 2.3, temp + KELVIN, gain=gain)
         axes.semilogx(sweep * 1e6, model / sweep, "-", color=line.get_color(), linewidth=1, label=f"{corner} model")
-    axes.axhspan(9.85, 10.15, color="0.92", zorder=0)
+    axes.axhspan(*limits, color="0.92", zorder=0)
     axes.set_xlabel("input current (uA)")
     axes.set_ylabel("gain Ipad / Iin")
-    axes.set_ylim(9.8, 10.1)
-    axes.set_title("Gain at pad 2.3 V, each corner at its own temperature")
+    axes.set_ylim(*ylim)
+    axes.set_title(title)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    figure.savefig(out / "gain_vs_current.png")
+    figure.savefig(out / name)
     plt.close(figure)
+
+
+def gain_against_current(run: Path, out: Path):
+    gain_curves(run, out, "model", "", model_fit.GAIN, (50e-9, 70e-6), (9.85, 10.15), (9.8, 10.1),
+                "Gain at pad 2.3 V, each corner at its own temperature", "gain_vs_current.png")
 
 
 def gain100_against_current(run: Path, out: Path):
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner, temp, data, params in model_runs(run, "model100", "_low"):
-        at = (data[:, 0] == temp) & np.isclose(data[:, 2], 2.3)
-        if not at.any():
-            raise ValueError(f"model100 at {corner}: no point at {temp} C and pad 2.3 V")
-        order = np.argsort(data[at, 4])
-        iin, ipad = data[at, 4][order], data[at, 3][order]
-        line, = axes.semilogx(iin * 1e6, ipad / iin, "o", markersize=4, label=f"{corner} transistors")
-        sweep = np.logspace(np.log10(50e-9), np.log10(5e-6), 200)
-        model = model_fit.pad_current(params, sweep, 2.3, temp + KELVIN, gain=model_fit.GAIN_LOW)
-        axes.semilogx(sweep * 1e6, model / sweep, "-", color=line.get_color(), linewidth=1, label=f"{corner} model")
-    axes.axhspan(98, 102, color="0.92", zorder=0)
-    axes.set_xlabel("input current (uA)")
-    axes.set_ylabel("gain Ipad / Iin")
-    axes.set_ylim(99, 100.5)
-    axes.set_title("Low range: gain at pad 2.3 V, each corner at its own temperature")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "gain100_vs_current.png")
-    plt.close(figure)
+    gain_curves(run, out, "model100", "_low", model_fit.GAIN_LOW, (50e-9, 5e-6), (98, 102), (99, 100.5),
+                "Low range: gain at pad 2.3 V, each corner at its own temperature", "gain100_vs_current.png")
 
 
 def gain_against_pad(run: Path, out: Path):

@@ -4,6 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -19,13 +20,12 @@ FIT_CURRENTS = (100e-9, 200e-9, 500e-9, 2e-6, 10e-6, 30e-6, 70e-6)
 CHECK_CURRENTS = (300e-9, 1e-6, 5e-6, 20e-6, 50e-6)
 STRETCH_CURRENTS = (50e-9,)
 FIT_PADS = (1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 2.3, 2.8)
-# The fit uses only the 0.1 V steps, so the sweep takes those alone and the comparison keeps the
-# window's other 0.1 V points; the 0.05 V steps doubled the bench's time on the redrawn core.
-PADS = tuple(np.round(np.arange(2.8, 1.2999, -0.1), 4))
+PADS = tuple(np.round(np.arange(2.8, 1.2999, -0.05), 4))
 WINDOW = (1.8, 2.8)
 AGREEMENT = (200e-9, 50e-6)
 STRETCH = (50e-9, 70e-6)
 KELVIN = 273.15
+DECKS_AT_ONCE = 2
 
 # The low range's gain is flat within 0.01% over the pad window and falls 0.03% at 5 uA and 1.3 V,
 # so a pad step of 0.1 V and five temperatures carry the fit and the comparison. The sweep stops at
@@ -61,10 +61,20 @@ def transistor_runs(folder: Path, header: str, netlist: str, grid: Grid = HIGH_G
                     low_range: bool = False) -> np.ndarray:
     """Rows of (temperature C, set current, pad voltage, pad current, input pin current)."""
     currents = sorted(grid.fit_currents + grid.check_currents)
-    rows = []
-    for temp in grid.fit_temps + grid.check_temps:
+    temps = grid.fit_temps + grid.check_temps
+
+    # Two temperatures at a time: the planted fault that this bench catches reruns it after every
+    # other bench, with most cores idle, and sets CI's length.
+    def run(temp):
         stem = f"path_{temp:+.0f}C"
         run_deck(path_deck(header, netlist, temp, currents, grid.pads, stem, low_range), folder, stem)
+
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        list(pool.map(run, temps))
+
+    rows = []
+    for temp in temps:
+        stem = f"path_{temp:+.0f}C"
         for index, current in enumerate(currents):
             ipad, iin = read_sweep(folder / f"{stem}_{index}.txt", grid.pads)
             for pad, a, b in zip(grid.pads, ipad, iin):

@@ -90,14 +90,14 @@ The three misses come from the larger copier, which is not settled at the end of
 
 ## Use
 
-    make                # the whole circuit at tt, figures only
-    make test           # pytest, then signoff run on every configuration in signoff/
-    make mismatch300    # the 300-sample mismatch run, outside CI
-    make settling100    # the settling case over 100 samples at tt, seed 11, outside CI
-    make crossings      # each block's shortest bench at the crossings, rewrites doc/crossings.rst
-    make layout         # draws the DRCCM core into build/gds
-    make logic-bench    # the controller's testbench and reset test in Icarus
-    make flow           # the controller through the OpenROAD flow into build/flow
+    make                       # the whole circuit at tt, figures only
+    make test                  # pytest, then signoff run on every configuration in signoff/
+    make mismatch300           # the 300-sample mismatch run, outside CI
+    make settling_mismatch100  # the settling case over 100 samples at tt, seed 11, outside CI
+    make crossings             # each block's shortest bench at the crossings, rewrites doc/crossings.rst
+    make layout                # draws the DRCCM core into build/gds
+    make logic-bench           # the controller's testbench and reset test in Icarus
+    make flow                  # the controller through the OpenROAD flow into build/flow
 
 The datasheet's curves are drawn by `python3 doc/plot_datasheet.py` from a whole run of `signoff/jura_probe.toml` and from `make mismatch300`; that script alone needs matplotlib.
 
