@@ -145,14 +145,14 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - Leakage at nin is not divided by the gain: at ff_hot and 50 nA the landed circuit lost 1.1 to 2.2 nA between the pin and N1, and under 0.1 nA at the pad, so the stretch row's miss was input loss, not pad leakage.
      - high
      - Guarded steering (row 21), single strips on the nodes of the selected path, and a pd2nw junction to vdd on nin sized from the simulated junction currents. The datasheet's procedure no longer subtracts a port-off reading.
-     - Project row ``input_loss`` in the gain bench at every corner; the gain bench at ss 125 C, ff 125 C 3.0 V and ff -40 C; ``model_stretch``.
-     - See row 21. The stretch row reads 0.050 to 0.096% over the four corners, worst at ff_hot, where it read 1.98%. Fixed.
+     - Project rows ``input_loss`` (gain bench) and ``input_loss100`` (gain100 bench, the low range) at every corner; the gain bench at ss 125 C, ff 125 C 3.0 V and ff -40 C; ``model_stretch``.
+     - See row 21. On the redrawn core the input loss is at most 0.077 nA (tt) at a gain of 10 and 0.204 nA (ff_hot) in the low range, where the junctions on x no longer offset those on nin, because they count a hundredth at the input. The stretch row reads 0.031 to 0.068% over the four corners, worst at ff_hot, where it read 1.98% before the guarded steering. Fixed.
    * - 18
      - The gain bench took 7 to 11 minutes a corner for 550 operating points on the extracted core, and CI 23.3 minutes, with the later work's rows still to come.
      - medium
      - Twelve currents from 1 uA to 50 uA, about 1.43 times apart, at the same pad steps, plus 200 nA, each with busy and quiet neighbours.
      - CI's time on a clean clone, written in the README.
-     - The gain bench takes about 4.3 minutes a corner with both neighbour cases (``signoff sim signoff/jura_probe.toml gain --corner ff_hot``), and the whole of CI took 22.9 minutes on a clean clone. Fixed.
+     - The gain bench took about 4.3 minutes a corner and CI 22.9 minutes before the core was redrawn. With the redrawn core (121 devices) and the low range's benches CI took 35.9 minutes on a clean clone (``.ci/run`` on commit db44d60), with KLU, the core bench on a log grid and both configurations side by side. Open: over 30 minutes.
    * - 19
      - (later work) The shifters rise in about 2 ns and fall in 10 to 20 ns, so a voltage frame would close the voltage-sense gate before the pad switch opens, and the reverse on the way back.
      - low
@@ -188,7 +188,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - The copier's input pair at 2.8 times its area (W 340 L 10) in a well on vdd rather than on the tail, so its gate capacitance no longer couples nin to the tail, its NMOS cascodes at four times their area, and 12.5 pF of compensation. Every other attempt is in the design failures.
      - ``settling_mismatch`` in CI (30 samples at tt), and ``make settling_mismatch100`` (100 samples at tt, seed 11).
-     - CI's 30 samples read 8.0 to 13.6 us (join-error sigma 0.307 mV) and the 100-sample run 8.0 to 16.5 us (0.374 mV). Every sample settles within 20 us with 3.5 us to spare, but the 100-sample sigma is over the 0.35 mV aimed at, because the pair's area is bounded by ``nin_cap_200n`` (3.78 pF of 4 pF at ss_cold) once its well is on vdd. At ss and ff, 125 C and 3.0 V (crossings) the larger copier is not settled when pre falls, and settling or enabling takes 20.0 to 23.9 us there (see the README). Fixed for the locked corners, open for the sigma and the hot low-supply crossings.
+     - CI's 30 samples read 8.0 to 13.6 us (join-error sigma 0.307 mV) and the 100-sample run 8.0 to 16.5 us (0.374 mV), on the core before its redraw; the 100-sample run has not been repeated on the redrawn core. Every sample settles within 20 us with 3.5 us to spare, but the 100-sample sigma is over the 0.35 mV aimed at, because the pair's area is bounded by ``nin_cap_200n`` (3.78 pF of 4 pF at ss_cold) once its well is on vdd. At ss and ff, 125 C and 3.0 V (crossings) the larger copier is not settled when pre falls, and settling or enabling takes 20.0 to 23.9 us there (see the README). Fixed for the locked corners, open for the sigma and the hot low-supply crossings.
    * - 25
      - On a fresh clone ``make`` printed "there is no file build/gds/drccm_core.gds" for every bench and exited 0.
      - medium

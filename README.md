@@ -16,66 +16,79 @@ iin0..3 (sourced) --------------------------------------> steering_mux -nin-> pr
 
 ## Results
 
-Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit 9368317, whose circuits, benches and model are those of this tree (both SIGNOFF PASS, 22.9 minutes for the whole of CI on this 8-core machine, with an empty HOME). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
+Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit db44d60, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core, SIGNOFF OPEN for the port with `line_tau_200n` pending, 35.9 minutes for the whole of CI on this 8-core machine, with an empty HOME, over the 30 minutes aimed at). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
 
 <!-- rows written by doc/datasheet_table.py -->
 | row | limit | tt | ss_cold | fs_cold_hv | ff_hot | from | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | at most 1.5 % | 0.051387 |  |  |  | transistors, extracted core | met |
-| function | at most 1.5 % | 0.051387 | 0.048056 | 0.061984 | 0.052623 | transistors, extracted core | met |
-| gain_min | at least 9.85 | 10.002 | 10.001 | 10.002 | 10.003 | transistors, extracted core | met |
-| gain_max | at most 10.15 | 10.005 | 10.005 | 10.006 | 10.005 | transistors, extracted core | met |
-| gain_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 10.004 | transistors, extracted core | met |
-| gain_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 10.005 | transistors, extracted core | met |
-| pad_flatness | at most 0.5 % | 2.6629e-05 | 1.1554e-05 | 2.1252e-05 | 4.0042e-05 | transistors, extracted core | met |
-| gain_mismatch | at most 0.005 | 0.0036209 |  |  |  | transistors, extracted core | met |
-| pad_leakage | at most 20 nA |  |  |  | 8.0797 | transistors, extracted core | met |
-| settling | at most 20 us | 8.034 | 8.068 | 8.028 | 8.043 | transistors, extracted core | met |
-| loop_pm_200n | at least 55 deg | 71.83 | 70.79 | 69.5 | 74.91 | transistors, extracted core | met |
-| loop_pm_50u | at least 55 deg | 72.58 | 75.26 | 72.19 | 73.15 | transistors, extracted core | met |
-| startup | at most 100 us | 34.99 | 34.34 | 37.72 | 32.34 | transistors, extracted core | met |
-| supply_current | at most 120 uA | 66.572 |  |  |  | transistors, extracted core | met |
-| model_agreement | at most 0.3 % | 0.03185 | 0.02293 | 0.02821 | 0.02688 | model | met |
-| model_stretch | at most 0.5 % | 0.05988 | 0.05051 | 0.06837 | 0.09632 | model | met (stretch, gates nothing) |
+| function_tt | at most 1.5 % | 0.022173 |  |  |  | transistors, extracted core | met |
+| function | at most 1.5 % | 0.022173 | 0.029464 | 0.019374 | 0.032758 | transistors, extracted core | met |
+| gain_min | at least 9.85 | 9.9993 | 9.997 | 9.999 | 10.001 | transistors, extracted core | met |
+| gain_max | at most 10.15 | 10.002 | 10 | 10.002 | 10.003 | transistors, extracted core | met |
+| gain_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 10.003 | transistors, extracted core | met |
+| gain_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 10.004 | transistors, extracted core | met |
+| pad_flatness | at most 0.5 % | 3.1075e-05 | 1.4153e-05 | 2.4698e-05 | 4.6062e-05 | transistors, extracted core | met |
+| gain_mismatch | at most 0.005 | 0.0038165 |  |  |  | transistors, extracted core | met |
+| pad_leakage | at most 20 nA |  |  |  | 8.213 | transistors, extracted core | met |
+| settling | at most 20 us | 8.035 | 8.077 | 8.028 | 8.043 | transistors, extracted core | met |
+| loop_pm_200n | at least 55 deg | 64.43 | 63.41 | 61.13 | 68.56 | transistors, extracted core | met |
+| loop_pm_50u | at least 55 deg | 67.31 | 70.52 | 66.67 | 68.13 | transistors, extracted core | met |
+| startup | at most 100 us | 36.02 | 35.19 | 38.84 | 33.32 | transistors, extracted core | met |
+| supply_current | at most 120 uA | 71.856 |  |  |  | transistors, extracted core | met |
+| model_agreement | at most 0.3 % | 0.03397 | 0.02708 | 0.03237 | 0.02492 | model | met |
+| model_stretch | at most 0.5 % | 0.0308 | 0.03294 | 0.03094 | 0.0677 | model | met (stretch, gates nothing) |
 | logic_bench | at most 0 | 0 |  |  |  | RTL and gates | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL and gates | met |
 | flow_violations | at most 0 | 0 |  |  |  | routed layout | met |
-| flow_setup_slack | at least 0 ns | 8.0577 |  |  |  | routed layout | met |
-| flow_hold_slack | at least 0 ns | 0.1858 |  |  |  | routed layout | met |
-| gain_5u | 9.85 to 10.15 | 10.002 | 10.002 | 10.003 | 10.004 | transistors, extracted core | met |
-| gain_quiet_min | at least 9.85 | 10.002 | 10.001 | 10.002 | 10.003 | transistors, extracted core | met |
-| gain_quiet_max | at most 10.15 | 10.005 | 10.005 | 10.006 | 10.005 | transistors, extracted core | met |
-| gain_quiet_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 10.004 | transistors, extracted core | met |
-| gain_quiet_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 10.005 | transistors, extracted core | met |
-| input_loss | at most 0.4 nA | 0.043897 | 0.021091 | 0.02459 | 0.016042 | transistors, extracted core | met |
-| enable_settling | at most 20 us | 8.033 | 8.028 | 8.033 | 8.047 | transistors, extracted core | met |
-| pad_recovery | at most 20 us | 7.132 | 12.4 | 9.585 | 7.927 | transistors, extracted core | met |
-| en_h_without_vddl | at most 0.5 V | 2.7459e-05 | 2.0786e-05 | 2.1324e-05 | 4.4e-05 | transistors, extracted core | met |
-| en_h_without_vddl_mismatch | at most 0.5 V | 2.7613e-05 |  |  |  | transistors, extracted core | met |
-| vddl_dropout | at most 20 nA | 12.507 | 12.994 | 8.891 | 5.426 | transistors, extracted core | met |
-| mux_pin_step | at most 500 mV | 209.34 | 327.76 | 212.97 | 184.57 | transistors, extracted core | met |
-| mux_drop | at most 50 mV | 17.548 | 43.493 | 13.767 | 20.758 | transistors, extracted core | met |
-| n1_gm_over_id_5u | at most 19 1/V | 12.132 | 14.513 | 15.115 | 9.49 | transistors, extracted core | met |
-| line_tau_200n | at most 9 us | 7.2308 | 5.0813 | 5.7841 | 8.8015 | transistors, extracted core | met |
-| nin_cap_200n | at most 4 pF | 3.3241 | 3.7754 | 3.2531 | 3.3421 | transistors, extracted core | met |
-| g2_cap_200n | at most 25 pF | 23 | 23.751 | 23.715 | 21.849 | transistors, extracted core | met |
+| flow_setup_slack | at least 0 ns | 8.0793 |  |  |  | routed layout | met |
+| flow_hold_slack | at least 0 ns | 0.1908 |  |  |  | routed layout | met |
+| gain100_min | at least 98 | 99.935 | 99.895 | 99.918 | 99.551 | transistors, extracted core | met |
+| gain100_max | at most 102 | 99.997 | 99.972 | 99.99 | 99.977 | transistors, extracted core | met |
+| input_loss100 | at most 0.4 nA | 0.026604 | 0.036157 | 0.028302 | 0.20405 | transistors, extracted core | met |
+| gain100_mismatch | at most 0.02 | 0.009791 |  |  |  | transistors, extracted core | met |
+| gain100_calibrated | at most 0.7 % | 0.65344 |  |  |  | transistors, extracted core | met |
+| settling100 | at most 100 us | 30.03 | 30.05 | 30.02 | 30.04 | transistors, extracted core | met |
+| mux_pin_step100 | at most 500 mV | 63.8 | 50.918 | 75.256 | 83.637 | transistors, extracted core | met |
+| model_agreement100 | at most 0.3 % | 0.01741 | 0.03752 | 0.02622 | 0.01301 | transistors, extracted core | met |
+| gain_5u | 9.85 to 10.15 | 10.001 | 9.9992 | 10.001 | 10.002 | transistors, extracted core | met |
+| gain_quiet_min | at least 9.85 | 9.9993 | 9.997 | 9.999 | 10.001 | transistors, extracted core | met |
+| gain_quiet_max | at most 10.15 | 10.002 | 10 | 10.002 | 10.003 | transistors, extracted core | met |
+| gain_quiet_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 10.003 | transistors, extracted core | met |
+| gain_quiet_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 10.004 | transistors, extracted core | met |
+| input_loss | at most 0.4 nA | 0.077319 | 0.061169 | 0.063765 | 0.030138 | transistors, extracted core | met |
+| enable_settling | at most 20 us | 8.031 | 8.148 | 8.029 | 8.062 | transistors, extracted core | met |
+| pad_recovery | at most 20 us | 7.128 | 12.4 | 9.546 | 16.6 | transistors, extracted core | met |
+| en_h_without_vddl | at most 0.5 V | 6.9499e-06 | 2.0474e-05 | 3.3538e-05 | 4.7524e-05 | transistors, extracted core | met |
+| en_h_without_vddl_mismatch | at most 0.5 V | 8.243e-06 |  |  |  | transistors, extracted core | met |
+| vddl_dropout | at most 20 nA | 13.465 | 13.773 | 9.523 | 7.2184 | transistors, extracted core | met |
+| mux_pin_step | at most 500 mV | 213.19 | 330.53 | 215.37 | 191.65 | transistors, extracted core | met |
+| mux_drop | at most 50 mV | 17.575 | 44.372 | 13.786 | 20.772 | transistors, extracted core | met |
+| n1_gm_over_id_5u | at most 19 1/V | 12.055 | 14.371 | 15.022 | 9.4637 | transistors, extracted core | met |
+| line_tau_200n | at most 9 us | 7.5525 | 5.291 | 6.0428 | 9.1774 | transistors, extracted core | missed |
+| nin_cap_200n | at most 4 pF | 3.3852 | 3.7382 | 3.3183 | 3.4102 | transistors, extracted core | met |
+| g2_cap_200n | at most 25 pF | 23.91 | 24.69 | 24.634 | 22.727 | transistors, extracted core | met |
 | shifter_idle | at most 1000 nA | 118.54 | 3.2272 | 258.76 | 155.83 | transistors, extracted core | met |
-| copier_pm_200n | at least 55 deg | 72.68 | 71.92 | 71.18 | 75.11 | transistors, extracted core | met |
-| copier_pm_50u | at least 55 deg | 78.5 | 82.34 | 78.49 | 78.42 | transistors, extracted core | met |
-| copier_pm_idle | at least 55 deg | 61.51 | 64.57 | 62.67 | 59.49 | transistors, extracted core | met |
+| copier_pm_200n | at least 55 deg | 72.34 | 71.88 | 71.02 | 74.59 | transistors, extracted core | met |
+| copier_pm_50u | at least 55 deg | 78.83 | 82.83 | 78.77 | 78.77 | transistors, extracted core | met |
+| copier_pm_idle | at least 55 deg | 61.39 | 64.53 | 62.58 | 59.35 | transistors, extracted core | met |
 | settling_mismatch | at most 20 us | 13.56 |  |  |  | transistors, extracted core | met |
-| pad_recovery_recommit | at most 20 us | 9.032 | 12.39 | 13.29 | 9.055 | transistors, extracted core | met |
-| esd_strike | at most 10 V | 5.8822 | 6.0691 | 5.9707 | 5.9062 | transistors, extracted core | met |
-| core_gain | at most 1.5 % | 0.051185 | 0.047201 | 0.061862 | 0.055004 | drawn core alone | met |
+| pad_recovery_recommit | at most 20 us | 9.032 | 12.39 | 13.14 | 9.071 | transistors, extracted core | met |
+| esd_strike | at most 10 V | 5.9646 | 6.1595 | 6.032 | 6.0046 | transistors, extracted core | met |
+| core_gain | at most 1.5 % | 0.018224 | 0.028354 | 0.016695 | 0.053013 | drawn core alone | met |
+| core_gain100 | at most 2 % | 0.065328 | 0.099343 | 0.081896 | 0.2692 | drawn core alone | met |
 <!-- end of rows -->
 
-The gain bench reads channel 0 twice, with the other three channels at 50 uA and with them quiet (0 A). The two cases agree to 0.00001 nA of input loss, which is 0.044 nA at most (tt), so the stretch row (gain within 0.5% from 50 nA to 70 uA, by the model) is now met at every corner, at most 0.096% at ff_hot. The strike figure is an estimate, because the kit's diode, resistor and MOS cards are not rated for a strike.
+The gain bench reads channel 0 twice, with the other three channels at 50 uA and with them quiet (0 A), and the two cases agree to 0.00001 nA of input loss. The stretch row (gain within 0.5% from 50 nA to 70 uA, by the model) is met at every corner. The strike figure is an estimate, because the kit's diode, resistor and MOS cards are not rated for a strike.
 
-A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.323% on the extracted core. `make settling100` (the settling case over 100 samples at tt, seed 11) took 8.0 to 16.5 us, against 8.0 to 13.6 us over CI's 30 samples, with a join-error sigma of 0.374 mV against CI's 0.307 mV. That sigma is over the 0.35 mV that the copier was enlarged for, but the slowest sample keeps 3.5 us to the 20 us limit, where the copier before this one had one sample in a hundred past it. The copier's input pair is bounded by the capacitance it puts on nin (`nin_cap_200n`, 3.78 pF of 4 pF at ss_cold); the attempts are in `doc/failures.rst`.
+The low range (range pin high) reads 50 nA to 5 uA at a gain of 100. Every mirror device is the same two-finger instance of W 7.6 um, L 14 um, so the gain is a count: N1a alone carries the input, and N1b's nine instances have their gates pulled to vss. Its rows are met at every corner (gain 99.55 to 99.997, input loss at most 0.204 nA at ff_hot, settling from a 5 uA to a 50 nA channel 30.0 us with the 30 us pre window, model agreement at most 0.038%). N1a is a single instance, so the low range's gain spreads by 0.98% (sigma over mean at 500 nA, 30 samples), and the datasheet's procedure divides the range ratio out at 200 nA, which leaves a sigma of 0.65% at 50 nA against the 0.7% allowed. The same 30-sample run read 0.50% on the core as first drawn, with wider gate bars, so the calibrated figure sits close to its limit and moves from draw to draw.
 
-The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`. On this tree it read a worst gain error of 0.052% and 12.4 nA on the pad after the wrong key at tt (`signoff sim signoff/frames/frames.toml function_frames --corner tt`, 15.6 minutes). The other three corners were last run on the circuit before the guarded steering and the larger copier, which read 0.049% at ss_cold, 0.062% at fs_cold_hv and 0.049% at ff_hot, and 13.0, 9.3 and 5.9 nA after the wrong key.
+A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.315% on the redrawn, extracted core. `make settling_mismatch100` (the settling case over 100 samples at tt, seed 11) was not run again on the redrawn core; on the core before it, it took 8.0 to 16.5 us with a join-error sigma of 0.374 mV. CI's 30 samples now read 8.0 to 13.6 us.
 
-`make crossings` runs each block's shortest bench once at the pairings of process, temperature, supply and passives that the specification's ranges allow outside the four corners, and writes its figures and failures to `doc/crossings.rst`. That file was last written on the circuit before the guarded steering and the larger copier. On this tree the gain bench was run at all six crossings and the settling, enable and copier benches at four of them (`signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING`, one run each):
+The redrawn core has 121 devices and about 2.6 pF of wiring where the core of ten-finger units had 16 devices and 0.9 pF. Its g2 line carries about 1 pF more, so `line_tau_200n` (the joined line's time constant at 200 nA, a design review bound) reads 9.18 us at ff_hot against 9 us and stands in `signoff/pending` with three attempts, while every settling row is met. Under the signoff's HSPICE compatibility most DC points of the larger extracted core fall back to gmin stepping, so both configurations solve with KLU, the core bench sweeps twelve and ten currents rather than a linear grid, and `make signoff` runs the two configurations side by side.
+
+The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`. It was not run on this tree. On the core before its redraw as identical instances it read a worst gain error of 0.052% and 12.4 nA on the pad after the wrong key at tt (`signoff sim signoff/frames/frames.toml function_frames --corner tt`, 15.6 minutes). The other three corners were last run on the circuit before the guarded steering and the larger copier, which read 0.049% at ss_cold, 0.062% at fs_cold_hv and 0.049% at ff_hot, and 13.0, 9.3 and 5.9 nA after the wrong key.
+
+`make crossings` runs each block's shortest bench once at the pairings of process, temperature, supply and passives that the specification's ranges allow outside the four corners, and writes its figures and failures to `doc/crossings.rst`. That file was last written on the circuit before the guarded steering and the larger copier, and the crossings were not run on this tree. On the tree before the core's redraw as identical instances the gain bench was run at all six crossings and the settling, enable and copier benches at four of them (`signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING`, one run each):
 
 | crossing | input loss | gain, 1 to 50 uA and 200 nA | settling | enable | copier phase margin, worst |
 | --- | --- | --- | --- | --- | --- |
