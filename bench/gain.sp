@@ -32,27 +32,34 @@ foreach quiet 0 1
     alter iref3 dc = 0
   end
 
-  * 1 uA to 50 uA, about 1.43 times apart, pad 1.8 V to 2.8 V
+  * 1 uA to 50 uA, about 1.43 times apart, pad at the window's two ends and its centre. Each DC
+  * point here is a cold operating point (about a second), and the gain rises monotonically with the
+  * pad voltage at every current and corner (a 0.1 V grid read at the four corners), so the ends
+  * hold each sweep's extremes.
   set low = 1e9
   set high = -1e9
   foreach current 1u 1.43u 2.04u 2.92u 4.17u 5.96u 8.52u 12.2u 17.4u 24.9u 35.5u 50u
     alter iref0 dc = $current
-    dc vpad 1.8 2.8 0.1
+    dc vpad 1.8 2.8 0.5
     let gain = -i(vpad) / i(v.xbench.vpin0)
     let low = min($low, vecmin(gain))
     let high = max($high, vecmax(gain))
-    let runs = $runs + 1
+    if length(gain) = 3
+      let runs = $runs + 1
+    end
     set low = "$&low"
     set high = "$&high"
     set runs = "$&runs"
   end
 
   alter iref0 dc = 200n
-  dc vpad 1.8 2.8 0.05
+  dc vpad 1.8 2.8 0.25
   let gain = -i(vpad) / i(v.xbench.vpin0)
   let low_200n = vecmin(gain)
   let high_200n = vecmax(gain)
-  let runs = $runs + 1
+  if length(gain) = 5
+    let runs = $runs + 1
+  end
   set low_200n = "$&low_200n"
   set high_200n = "$&high_200n"
   set runs = "$&runs"
@@ -84,12 +91,14 @@ foreach quiet 0 1
     set loss_busy = "$&loss_busy"
 
     alter iref0 dc = 50u
-    dc vpad 1.8 2.8 0.05
+    dc vpad 1.8 2.8 0.25
     let ipad = -i(vpad)
     meas dc icentre find ipad at=2.3
     let flat = 100 * (vecmax(ipad) - vecmin(ipad)) / icentre
     echo "flat_pct = $&flat"
-    let runs = $runs + 1
+    if length(ipad) = 5
+      let runs = $runs + 1
+    end
     set runs = "$&runs"
   else
     echo "gain_quiet_min = $low"

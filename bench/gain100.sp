@@ -32,16 +32,20 @@ foreach quiet 0 1
     alter iref3 dc = 0
   end
 
-  * 50 nA to 5 uA, about 1.67 times apart, pad 1.8 V to 2.8 V
+  * 50 nA to 5 uA, about 1.67 times apart, pad at the window's two ends and its centre, as in the
+  * gain bench: the low range's gain also rises monotonically with the pad voltage at every current
+  * and corner (a 0.1 V grid read at the four corners)
   set low = 1e9
   set high = -1e9
   foreach current 50n 83.4n 139n 232n 387n 646n 1.08u 1.8u 3u 5u
     alter iref0 dc = $current
-    dc vpad 1.8 2.8 0.1
+    dc vpad 1.8 2.8 0.5
     let gain = -i(vpad) / i(v.xbench.vpin0)
     let low = min($low, vecmin(gain))
     let high = max($high, vecmax(gain))
-    let runs = $runs + 1
+    if length(gain) = 3
+      let runs = $runs + 1
+    end
     set low = "$&low"
     set high = "$&high"
     set runs = "$&runs"

@@ -184,7 +184,7 @@ Model
 
    I_{pad} = \frac{10\,(1 + e_0 + e_1 (T - T_{nom}) + e_i I_{in})\,(1 + g\,(V_{pad} - 2.3\,\mathrm{V}))\,(I_{in} - I_{loss})}{1 + \exp\left((v_k + r_k I_{in} - V_{pad}) / v_h\right)}, \qquad I_{loss} = i_l \left(\frac{T}{T_l}\right)^3 \exp\left(\frac{q E_a}{k}\left(\frac{1}{T_l} - \frac{1}{T}\right)\right)
 
-with T_nom 300.15 K and T_l 398.15 K. The first factor is the gain error e0(T) with its current dependence, the second the pad slope, the denominator the headroom loss, which grows with the input current and falls with the pad voltage, and I_loss the input loss ahead of N1 with the law of a junction. The input loss is taken before the gain, because it leaves nin and the selected path, not the pad. The model bench runs channel 0 with the other three channels quiet, where the loss would be largest. The model bench (``python3 -m model.bench``, run by signoff at each corner) sweeps the whole transistor path from 100 nA to 70 uA, pad 1.3 V to 2.8 V and -40 C to 125 C at the corner's process and supply, fits the parameters on one part of that grid (-40, 40, 100 and 125 C; 100 nA, 200 nA, 500 nA, 2 uA, 10 uA, 30 uA and 70 uA; pad 1.3 V to 1.8 V, 2.3 V and 2.8 V) and compares the model with the transistors on every other point of the pad window (-10, 27, 70 and 115 C; 300 nA, 1, 5, 20 and 50 uA; the other pad voltages). Each corner's parameters are in its run folder (``params.txt``).
+with T_nom 300.15 K and T_l 398.15 K. The first factor is the gain error e0(T) with its current dependence, the second the pad slope, the denominator the headroom loss, which grows with the input current and falls with the pad voltage, and I_loss the input loss ahead of N1 with the law of a junction. The input loss is taken before the gain, because it leaves nin and the selected path, not the pad. The model bench runs channel 0 with the other three channels quiet, where the loss would be largest. The model bench (``python3 -m model.bench``, run by signoff at each corner) sweeps the whole transistor path from 100 nA to 70 uA, pad 1.3 V to 2.8 V and -40 C to 125 C at the corner's process and supply, fits the parameters on one part of that grid (-40, 70 and 125 C; 100 nA, 200 nA, 500 nA, 2 uA, 10 uA, 30 uA and 70 uA; pad 1.3 V to 1.8 V, 2.3 V and 2.8 V) and compares the model with the transistors on every other point of the pad window (27 and 100 C; 300 nA, 1, 5, 20 and 50 uA; the other pad voltages). Each temperature is one DC run, the pad swept inside and the input current stepped outside, so that each point starts from the last solution. Each corner's parameters are in its run folder (``params.txt``).
 
 The model has a range pin, like the port, and above ``vrange`` (0.9 V) it switches to a second set of the same parameters (names ending in ``_low``), with a gain of 100 in place of 10. The pin draws no current, so one instance follows a range switch from the controller. The low range has its own bench (``model100``, ``python3 -m model.bench --range 1``) on a smaller grid, because its gain is flat to about 0.01% over the pad window. It fits on -40, 70 and 125 C, 50 nA, 100 nA, 300 nA, 1 uA and 5 uA and the same pad voltages as the gain-10 fit, and compares on every other point of the pad window (27 and 100 C, 70 nA, 200 nA and 2 uA, the pad in steps of 0.1 V), from 50 nA to 5 uA.
 

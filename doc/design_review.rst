@@ -126,7 +126,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - S4
      - (second review, case 4) A model fitted at each corner's single temperature has no defined behaviour at other temperatures, and with constant terms it cannot show a loss of headroom at 70 uA and a low pad.
      - medium
-     - The model has a gain error linear in temperature, a headroom term that grows with the input current and falls with the pad voltage, and a leakage term with a junction's temperature law. The model bench fits it from transistor runs at four temperatures, up to 70 uA and down to a pad of 1.3 V, and compares it at other temperatures, currents and pad voltages.
+     - The model has a gain error linear in temperature, a headroom term that grows with the input current and falls with the pad voltage, and a leakage term with a junction's temperature law. The model bench fits it from transistor runs at three temperatures (-40, 70 and 125 C), up to 70 uA and down to a pad of 1.3 V, and compares it at other temperatures (27 and 100 C), currents and pad voltages.
      - ``model_agreement`` row at every corner; ``model_stretch`` printed; planted fault ``sense_source_on_out``.
      - The transistor path holds its gain at 70 uA and 1.8 V at every corner; the copy starts to fall below about 1.6 V at 70 uA (see the datasheet's curves). Fixed.
    * - S5

@@ -134,3 +134,9 @@ With the low range's benches on the redrawn core, ``.ci/run`` took about 33 minu
 2. Both configurations side by side in ``make signoff``: the core's configuration (about 4 minutes) no longer runs ahead of the port's.
 3. The low range's rows listed first among our own rows, so their benches (gain100 about 4.5 minutes a corner, model100 about 2.5) start early instead of last.
 4. The model bench runs two temperatures at a time, because its planted fault runs after every other bench with half the cores idle.
+
+With these, CI took 35.9 minutes on a clean clone of db44d60: 28 minutes for the port's rows and 8 for its planted faults, of which the model fault's rerun of the model bench at four corners, two at a time, took 7.8. The cause of the slow DC points was then found: under the signoff's HSPICE compatibility ngspice solves every point of a ``dc`` sweep as a new operating point from its junction start (MODEINITJCT), which fails and falls back to gmin stepping (about 470 Newton iterations a point on the whole path), while without it a sweep starts cold only once and then takes about two iterations a point. So the cost of a bench under the signoff's settings is its count of DC points, and that of the model bench (our own decks, without the compatibility) its count of sweeps.
+
+5. The model bench's transistor decks run one DC sweep a temperature, the pad inside and the input current outside (channel 0's reference is a piecewise-linear current of a stepped control voltage, exact at each step), instead of one sweep a current, and fit on three temperatures (-40, 70 and 125 C) and compare on two (27 and 100 C) instead of four and four, all five at once. The model bench took 1.9 minutes at ff_hot with the extraction (``signoff sim signoff/jura_probe.toml model --corner ff_hot``) against about 6 before, with model_agreement 0.032% and the stretch row 0.066% (0.034% and 0.068% before); model100 took 0.5 minutes after the extraction at ff_hot, model_agreement100 0.013%.
+6. The gain and gain100 benches read the twelve (ten) currents at the pad window's two ends and its centre, and the 200 nA and 50 uA sweeps in steps of 0.25 V, instead of steps of 0.1 V and 0.05 V. The decks of 7e7058e, with every sweep written out, were run once at the four corners on the extracted core (``signoff sim`` of both benches with a ``wrdata`` after each sweep): in all 184 sweeps the gain rises monotonically with the pad voltage, so the window's ends hold every minimum and maximum, and the new grid gives the same gain_min, gain_max, gain_200n_min and gain_200n_max and gain100_min and gain100_max to the printed digits. The gain bench at ss_cold took 4.1 minutes with the extraction against 13.3 in CI, with the same figures.
+7. The vddl bench's two cases, which shared one transient of the whole circuit twice over, are two benches: vddl_start (the power-up without vddl, which also runs over the 30 mismatch samples) and vddl (the dropout, at the corners only). At tt both read as before (en_h 6.95 uV, dropout 13.47 nA).

@@ -24,7 +24,8 @@ BENCHES = [
     ("leakage", "The port off, through the pad switch, the ESD diodes and the supply clamp."),
     ("mux_switch", "The steering mux and the precharge block at a channel switch."),
     ("shifter", "One level shifter with its vddl-absent detector."),
-    ("vddl", "Power-up without vddl, and vddl dropping out with the port on."),
+    ("vddl", "vddl dropping out with the port on."),
+    ("vddl_start", "Power-up without vddl."),
     ("startup", "Bias start-up and the supply clamp on the vdd ramp."),
     ("loop", "The regulation loop of the DRCCM core."),
     ("copier", "The precharge copier's loop as a follower into the g2 line."),
@@ -32,7 +33,7 @@ BENCHES = [
 ]
 
 # longest first, so that the workers finish together
-ORDER = ["gain", "function", "padstep", "startup", "leakage", "vddl", "mux_switch", "shifter", "copier", "loop"]
+ORDER = ["gain", "function", "padstep", "startup", "leakage", "vddl", "vddl_start", "mux_switch", "shifter", "copier", "loop"]
 
 REASONS = {
     "ss_hot_lv": "slow transistors with the least supply and the most heat, for headroom and hot leakage on the 200 nA channel",

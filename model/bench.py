@@ -11,11 +11,13 @@ from typing import NamedTuple
 import numpy as np
 
 from model import fit as model_fit
-from model.paths import ROOT, path_deck, read_sweep, run_deck
+from model.paths import ROOT, path_deck, read_sweeps, run_deck
 
-# grid: the fit takes one part, the comparison every other point
-FIT_TEMPS_C = (-40.0, 40.0, 100.0, 125.0)
-CHECK_TEMPS_C = (-10.0, 27.0, 70.0, 115.0)
+# grid: the fit takes one part, the comparison every other point. The temperatures hold the three
+# corner temperatures (-40, 27 and 125 C), with 70 and 125 C for the input loss's activation energy
+# and 100 C between them for the comparison.
+FIT_TEMPS_C = (-40.0, 70.0, 125.0)
+CHECK_TEMPS_C = (27.0, 100.0)
 FIT_CURRENTS = (100e-9, 200e-9, 500e-9, 2e-6, 10e-6, 30e-6, 70e-6)
 CHECK_CURRENTS = (300e-9, 1e-6, 5e-6, 20e-6, 50e-6)
 STRETCH_CURRENTS = (50e-9,)
@@ -25,7 +27,7 @@ WINDOW = (1.8, 2.8)
 AGREEMENT = (200e-9, 50e-6)
 STRETCH = (50e-9, 70e-6)
 KELVIN = 273.15
-DECKS_AT_ONCE = 2
+DECKS_AT_ONCE = 5
 
 # The low range's gain is flat within 0.01% over the pad window and falls 0.03% at 5 uA and 1.3 V,
 # so a pad step of 0.1 V and five temperatures carry the fit and the comparison. The sweep stops at
@@ -63,8 +65,8 @@ def transistor_runs(folder: Path, header: str, netlist: str, grid: Grid = HIGH_G
     currents = sorted(grid.fit_currents + grid.check_currents)
     temps = grid.fit_temps + grid.check_temps
 
-    # Two temperatures at a time: the planted fault that this bench catches reruns it after every
-    # other bench, with most cores idle, and sets CI's length.
+    # Every temperature at once, one thread each: the planted fault that this bench catches reruns
+    # it after every other bench, two corners at a time with most cores idle, and sets CI's length.
     def run(temp):
         stem = f"path_{temp:+.0f}C"
         run_deck(path_deck(header, netlist, temp, currents, grid.pads, stem, low_range), folder, stem)
@@ -74,10 +76,9 @@ def transistor_runs(folder: Path, header: str, netlist: str, grid: Grid = HIGH_G
 
     rows = []
     for temp in temps:
-        stem = f"path_{temp:+.0f}C"
+        ipad, iin = read_sweeps(folder / f"path_{temp:+.0f}C.txt", grid.pads, len(currents))
         for index, current in enumerate(currents):
-            ipad, iin = read_sweep(folder / f"{stem}_{index}.txt", grid.pads)
-            for pad, a, b in zip(grid.pads, ipad, iin):
+            for pad, a, b in zip(grid.pads, ipad[index], iin[index]):
                 rows.append((temp, current, pad, a, b))
     return np.array(rows)
 

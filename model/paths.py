@@ -28,9 +28,15 @@ def header_at(header: str, temp: float) -> str:
 def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str, low_range: bool = False) -> str:
     """Pad current and input pin current of channel 0 with the other channels quiet, the pad
     swept down from the top of the window for each input current, so that every sweep starts
-    in regulation."""
+    in regulation.
+
+    The input currents are the steps of one outer sweep, so that each pad sweep starts from the
+    last solution instead of a cold operating point: channel 0's reference is a current that a
+    piecewise-linear table sets from the control voltage ctl, which steps through 0, 1, 2 and on
+    to the table's points, where it is exact."""
     step = pads[0] - pads[1]
     range_pin = "range_in" if low_range else "0"
+    table = ", ".join(f"{index}, {current:.6e}" for index, current in enumerate(currents))
     lines = [
         "JURA-PROBE whole path for the model fit",
         header_at(header, temp),
@@ -43,7 +49,8 @@ def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str,
         "vsrc vsrc 0 5.5",
         f"xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 {range_pin} probe_bench",
         "vpad pad 0 2.3",
-        "iref0 ref0 0 1u",
+        "vctl ctl 0 0",
+        f"bref0 ref0 0 i=pwl(v(ctl), {table})",
         "iref1 ref1 0 0",
         "iref2 ref2 0 0",
         "iref3 ref3 0 0",
@@ -55,25 +62,26 @@ def path_deck(header: str, netlist: str, temp: float, currents, pads, stem: str,
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"dc vpad {pads[0]:.4f} {pads[-1] - step / 4:.4f} {-step:.4f} vctl 0 {len(currents) - 0.75:.2f} 1",
+        f"wrdata {stem}.txt -i(vpad) i(v.xbench.vpin0)",
+        ".endc",
+        ".end",
+        "",
     ]
-    for index, current in enumerate(currents):
-        lines += [
-            f"alter iref0 dc = {current:.6e}",
-            f"dc vpad {pads[0]:.4f} {pads[-1] - step / 4:.4f} {-step:.4f}",
-            f"wrdata {stem}_{index}.txt -i(vpad) i(v.xbench.vpin0)",
-        ]
-    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_sweep(path: Path, pads) -> tuple[np.ndarray, np.ndarray]:
-    """Pad and input current from one wrdata file, checked against the pad grid."""
+def read_sweeps(path: Path, pads, count: int) -> tuple[np.ndarray, np.ndarray]:
+    """Pad and input current from the wrdata file of a nested sweep, as (count, pads) arrays: each
+    block of rows is one input current, and each block's pad column is checked against the grid."""
     table = np.loadtxt(path, skiprows=1, ndmin=2)
-    if table.shape != (len(pads), 3):
-        raise ValueError(f"{path}: expected {len(pads)} rows of 3 columns, read {table.shape}")
-    if not np.allclose(table[:, 0], pads, atol=1e-6):
+    if table.shape != (count * len(pads), 3):
+        raise ValueError(f"{path}: expected {count * len(pads)} rows of 3 columns, read {table.shape}")
+    blocks = table.reshape(count, len(pads), 3)
+    if not np.allclose(blocks[:, :, 0], np.broadcast_to(np.asarray(pads, dtype=float), (count, len(pads))),
+                       atol=1e-6):
         raise ValueError(f"{path}: pad voltages differ from the sweep")
-    return table[:, 1], table[:, 2]
+    return blocks[:, :, 1], blocks[:, :, 2]
 
 
 def spice_init(folder: Path) -> Path:

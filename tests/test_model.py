@@ -6,7 +6,7 @@ import pytest
 
 from model import fit as model_fit
 from model.bench import compile_model, main, model_deck, model_parameters
-from model.paths import header_at, read_sweep
+from model.paths import header_at, path_deck, read_sweeps
 
 QUIET = {"e0": 0.0, "e1": 0.0, "ei": 0.0, "g": 0.0, "vk": -10.0, "rk": 0.0, "vh": 0.1,
          "il": 0.0, "ea": 1.12}
@@ -143,18 +143,37 @@ def test_header_temperature_is_replaced():
 
 def test_sweep_file_is_checked(tmp_path):
     pads = (2.8, 2.75)
+    head = "v-sweep -i(vpad) i(v.xbench.vpin0)\n"
     good = tmp_path / "good.txt"
-    good.write_text("v-sweep -i(vpad) i(v.xbench.vpin0)\n2.8 1e-5 1e-6\n2.75 1e-5 1e-6\n")
-    ipad, iin = read_sweep(good, pads)
-    assert np.allclose(ipad, 1e-5) and np.allclose(iin, 1e-6)
+    good.write_text(head + "2.8 1e-6 1e-7\n2.75 2e-6 1e-7\n2.8 1e-5 1e-6\n2.75 3e-5 1e-6\n")
+    ipad, iin = read_sweeps(good, pads, 2)
+    # one row a current, in the order of the outer sweep, pads along the row
+    assert np.allclose(ipad, [[1e-6, 2e-6], [1e-5, 3e-5]])
+    assert np.allclose(iin, [[1e-7, 1e-7], [1e-6, 1e-6]])
+    with pytest.raises(ValueError):
+        read_sweeps(good, pads, 3)
     short = tmp_path / "short.txt"
-    short.write_text("v-sweep -i(vpad) i(v.xbench.vpin0)\n2.8 1e-5 1e-6\n")
+    short.write_text(head + "2.8 1e-6 1e-7\n2.75 2e-6 1e-7\n2.8 1e-5 1e-6\n")
     with pytest.raises(ValueError):
-        read_sweep(short, pads)
+        read_sweeps(short, pads, 2)
+    # the second block's pads do not follow the grid
     shifted = tmp_path / "shifted.txt"
-    shifted.write_text("v-sweep -i(vpad) i(v.xbench.vpin0)\n2.8 1e-5 1e-6\n2.7 1e-5 1e-6\n")
+    shifted.write_text(head + "2.8 1e-6 1e-7\n2.75 2e-6 1e-7\n2.75 1e-5 1e-6\n2.8 3e-5 1e-6\n")
     with pytest.raises(ValueError):
-        read_sweep(shifted, pads)
+        read_sweeps(shifted, pads, 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(head + "2.8 1e-6\n2.75 2e-6 1e-7 4\n")
+    with pytest.raises(ValueError):
+        read_sweeps(garbled, pads, 1)
+
+
+def test_path_deck_steps_the_currents_in_one_sweep():
+    deck = path_deck("* corner\n.temp 27\n", "core.spice", 85.0, (1e-7, 2e-6, 7e-5), (2.8, 2.7), "p")
+    assert ".temp 85\n" in deck
+    assert "bref0 ref0 0 i=pwl(v(ctl), 0, 1.000000e-07, 1, 2.000000e-06, 2, 7.000000e-05)" in deck
+    # pad inside from the top of the window, control voltage outside through 0, 1 and 2
+    assert "dc vpad 2.8000 2.6750 -0.1000 vctl 0 2.25 1" in deck
+    assert deck.count("\ndc ") == 1 and "iref0" not in deck
 
 
 @pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
