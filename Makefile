@@ -1,7 +1,7 @@
 # JURA-PROBE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100
+BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
 SEED300 ?= 7
 SEED100 ?= 11
 PYTHON ?= python3

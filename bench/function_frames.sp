@@ -8,7 +8,8 @@ JURA-PROBE whole path through the test-entry controller, four channels in turn a
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en pre sel0 sel1 sel2 sel3 range probe_port
+xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en pre sel0 sel1 sel2 sel3 range vsense vsen probe_port
+vvsen vsen 0 1.2
 xtester pad force pad_tester
 vforce force 0 2.3
 
@@ -20,7 +21,6 @@ iref3 ref3 0 50u
 
 * controller on vddl
 xcontrol sclk cs_n sdi rst_n en pre sel0 sel1 sel2 sel3 vsense range vddl 0 test_entry
-cvsense vsense 0 5f
 
 * serial tester
 xdrive_sclk sclk_in sclk vddl pin_driver

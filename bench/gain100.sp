@@ -6,7 +6,8 @@ JURA-PROBE low range: gain against input current and pad voltage, with busy and 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 range_in probe_bench
+xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 range_in 0 vsen probe_bench
+vvsen vsen 0 1.2
 vpad pad 0 2.3
 
 iref0 ref0 0 50n

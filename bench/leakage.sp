@@ -6,7 +6,8 @@ JURA-PROBE pad leakage with the port off
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 probe_bench
+xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 0 vsen probe_bench
+vvsen vsen 0 1.2
 vpad pad 0 0
 
 iref0 ref0 0 50u

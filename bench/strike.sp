@@ -16,10 +16,16 @@ rbody mid pad 1.5k
 
 * four chips, vdd left to the chip, vddl and pins at 0 V
 vvddl vddl 0 0
-xvss_pos vdd_vss_pos vddl 0 pad_vss_pos 0 0 0 0 0 0 0 0 0 0 0 probe_bench
-xvss_neg vdd_vss_neg vddl 0 pad_vss_neg 0 0 0 0 0 0 0 0 0 0 0 probe_bench
-xvdd_pos vdd_vdd_pos vddl 0 pad_vdd_pos 0 0 0 0 0 0 0 0 0 0 0 probe_bench
-xvdd_neg vdd_vdd_neg vddl 0 pad_vdd_neg 0 0 0 0 0 0 0 0 0 0 0 probe_bench
+xvss_pos vdd_vss_pos vddl 0 pad_vss_pos 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vss_pos probe_bench
+xvss_neg vdd_vss_neg vddl 0 pad_vss_neg 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vss_neg probe_bench
+xvdd_pos vdd_vdd_pos vddl 0 pad_vdd_pos 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vdd_pos probe_bench
+xvdd_neg vdd_vdd_neg vddl 0 pad_vdd_neg 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vdd_neg probe_bench
+
+* vsen's source, unpowered, as its 50 kohm output resistance to vss
+rvsen_vss_pos vsen_vss_pos 0 50k
+rvsen_vss_neg vsen_vss_neg 0 50k
+rvsen_vdd_pos vsen_vdd_pos 0 50k
+rvsen_vdd_neg vsen_vdd_neg 0 50k
 
 * strikes, to vss and to vdd
 xstrike_vss_pos pad_vss_pos 0 strike_source vstart=2000
@@ -31,6 +37,7 @@ xstrike_vdd_neg pad_vdd_neg vdd_vdd_neg strike_source vstart=-2000
 set num_threads=1
 save v(vdd_vss_pos) v(vdd_vss_neg) v(vdd_vdd_pos) v(vdd_vdd_neg)
 save v(xvss_pos.xdut.inner) v(xvss_neg.xdut.inner) v(xvdd_pos.xdut.inner) v(xvdd_neg.xdut.inner)
+save v(vsen_vss_pos) v(vsen_vss_neg) v(vsen_vdd_pos) v(vsen_vdd_neg)
 tran 50p 1u 0 1n uic
 
 * A transient that stops early would leave peaks from a part of the strike, so no figure is printed then.
@@ -46,7 +53,11 @@ else
   let inner_vss_neg_v = vecmax(abs(v(xvss_neg.xdut.inner)))
   let inner_vdd_pos_v = vecmax(abs(v(xvdd_pos.xdut.inner)))
   let inner_vdd_neg_v = vecmax(abs(v(xvdd_neg.xdut.inner)))
-  compose peaks values $&vdd_vss_pos_v $&vdd_vss_neg_v $&vdd_vdd_pos_v $&vdd_vdd_neg_v $&inner_vss_pos_v $&inner_vss_neg_v $&inner_vdd_pos_v $&inner_vdd_neg_v
+  let vsen_vss_pos_v = vecmax(abs(v(vsen_vss_pos)))
+  let vsen_vss_neg_v = vecmax(abs(v(vsen_vss_neg)))
+  let vsen_vdd_pos_v = vecmax(abs(v(vsen_vdd_pos)))
+  let vsen_vdd_neg_v = vecmax(abs(v(vsen_vdd_neg)))
+  compose peaks values $&vdd_vss_pos_v $&vdd_vss_neg_v $&vdd_vdd_pos_v $&vdd_vdd_neg_v $&inner_vss_pos_v $&inner_vss_neg_v $&inner_vdd_pos_v $&inner_vdd_neg_v $&vsen_vss_pos_v $&vsen_vss_neg_v $&vsen_vdd_pos_v $&vsen_vdd_neg_v
   let v_max = vecmax(peaks)
   echo "vdd_vss_pos_v = $&vdd_vss_pos_v"
   echo "vdd_vss_neg_v = $&vdd_vss_neg_v"
@@ -56,6 +67,10 @@ else
   echo "inner_vss_neg_v = $&inner_vss_neg_v"
   echo "inner_vdd_pos_v = $&inner_vdd_pos_v"
   echo "inner_vdd_neg_v = $&inner_vdd_neg_v"
+  echo "vsen_vss_pos_v = $&vsen_vss_pos_v"
+  echo "vsen_vss_neg_v = $&vsen_vss_neg_v"
+  echo "vsen_vdd_pos_v = $&vsen_vdd_pos_v"
+  echo "vsen_vdd_neg_v = $&vsen_vdd_neg_v"
   echo "v_max = $&v_max"
 end
 .endc

@@ -6,7 +6,8 @@ JURA-PROBE supply current, port on at 50 uA
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 probe_bench
+xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 0 vsen probe_bench
+vvsen vsen 0 1.2
 xtester pad force pad_tester
 vforce force 0 2.3
 

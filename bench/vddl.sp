@@ -10,7 +10,8 @@ JURA-PROBE held off when vddl is lost with the port on
 vvdd vdd 0 {vdd}
 vvddl vddl 0 pwl(0 {vddl} 30u {vddl} 31u 0)
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 vddl 0 vddl 0 0 0 0 probe_bench
+xbench vdd vddl vsrc pad ref0 0 0 0 vddl 0 vddl 0 0 0 0 0 vsen probe_bench
+vvsen vsen 0 1.2
 xtester pad force pad_tester
 vforce force 0 2.3
 iref0 ref0 0 50u

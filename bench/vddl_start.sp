@@ -12,7 +12,8 @@ JURA-PROBE held off at power-up while vddl is absent
 vvdd vdd 0 pwl(0 0 20u {vdd})
 vvddl vddl 0 0
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 vddl vddl vddl 0 0 0 0 probe_bench
+xbench vdd vddl vsrc pad ref0 0 0 0 vddl vddl vddl 0 0 0 0 0 vsen probe_bench
+vvsen vsen 0 1.2
 xtester pad force pad_tester
 vforce force 0 2.3
 iref0 ref0 0 1u

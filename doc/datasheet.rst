@@ -15,8 +15,12 @@ Block diagram
   sdi, rst_n ->| test_entry |  pre ---> level_shifter --> pre_h -------------+              |
                |  (keyed)   |  sel0..3 > level_shifter x4 --> sel_h, selb_h  |              |
                |            |  range -> level_shifter --> range_h -----------|--------------|------+
+               |            |  vsense > level_shifter --> vsense_h, vsense_hb|              |      |
                +------------+                                  |             v              v      v
   iin0..3 (sourced) -------------------------------------> steering_mux -nin-> precharge -g2-> drccm_core -out-> pad_switch -inner-> pad_esd --> pad
+                                                                                                                    ^         |
+                                                                                                      switch_on     |         | 24 kohm
+  vsen --------------------------------------------------------------------------------------------> voltage_sense --+---------+ (gate, interlock)
                                                                                                             supply_clamp between vdd and vss
 
 Pins
@@ -48,9 +52,15 @@ The analog macro ``jura_probe`` (``circuit/jura_probe.spice``):
    * - range
      - in (vddl)
      - low range: high for a gain of 100 (50 nA to 5 uA in), low for a gain of 10
+   * - vsense
+     - in (vddl)
+     - voltage mode: high connects vsen to the pad, with en low
+   * - vsen
+     - analog in
+     - the internal voltage read in voltage mode, 0.2 V to vdd - 0.2 V, up to 50 kohm source resistance
    * - pad
-     - analog out
-     - sinking test current, ten or a hundred times the selected input
+     - analog
+     - sinking test current, ten or a hundred times the selected input, or vsen in voltage mode
 
 The controller ``test_entry`` (``logic/test_entry.sv``), on vddl:
 
@@ -93,6 +103,15 @@ For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` 
 A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until some microseconds after out returns.
 
 The mirror is built from one instance, an NMOS of W 7.6 um, L 14 um with two fingers, repeated: N1 is ten of them, N2 a hundred, and N5 and N3 three each. The ratio is a count of identical instances because the PDK's models shift a device at a corner by its instance width, so a ratio of unequal instances moves by percents at the corners. In the low range (range high) the gates of nine of N1's ten instances (N1b) are pulled to vss, and N1a, the centre instance of N1's unit, carries the input alone, so the gain is 100. N1b's drains stay on nin and only its gate is switched, because a drain switch wide enough for 50 uA would leak from nin at 125 C. N5 and N3 then carry the same currents as in the gain-10 path at ten times the input, and x still sits at N1a's gate voltage, so the regulation loop, the pad switch and the ESD path are shared by both ranges. The low range covers 50 nA to 5 uA at the input, which is 5 uA to 500 uA at the pad.
+
+Voltage mode
+~~~~~~~~~~~~
+
+In voltage mode the tester reads one internal voltage, vsen, on the same pad as a voltmeter forcing 0 A. vsen reaches the pad's inner node through a res_high_po of about 24 kohm and a transmission gate of 5 V devices (``circuit/voltage_sense.spice``). The resistor limits what a tester that still forces the pad can push into vsen (under 0.3 mA at 5.5 V), and the secondary ESD diodes on the inner node protect the gate in a strike. A voltage frame (en and vsense both set in the command byte) turns the current path off as en = 0 does, so the pad switch and the join are open and g2 is held low, and pre stays low.
+
+The gate and the pad switch are interlocked in the vdd domain, after the shifters. The shifters rise in about 2 ns and fall in 10 to 20 ns, so gating by the shifter outputs alone would close the gate before the pad switch opens. The pad switch's gate (switch_on) is the NOR of en_hb, vsense_h and the gate's own enable, and the gate's enable is the NOR of vsense_hb and switch_on, so each side turns on only once the other's gate has fallen.
+
+The read error is the source resistance (up to 50 kohm) and the 24 kohm path into the meter's resistance, plus the leakage at the pad through them. With a 1 Gohm meter it stays under 1 mV (row ``vsense_error``).
 
 Electrical characteristics
 --------------------------
@@ -173,7 +192,8 @@ Tester procedure
 6. Leakage. Do not subtract a port-off reading. With the port off the pad leaks up to 20 nA at 125 C through the open pad switch and the ESD diodes, but with the port on that path is not there: the pad side then adds under 0.1 nA. What the port loses at low currents is taken from the input, between the pin and N1, where no pad reading can see it, and the guarded steering holds it to the ``input_loss`` row (0.4 nA at most at 125 C). It is already inside every gain row.
 7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off and returns it to the gain of 10.
 8. Range ratio. The low range's gain spreads by about 1% from part to part, because N1a is a single instance. Where a low-range read needs better, read one channel that carries about 200 nA in both ranges, take the ratio of the two pad currents, and divide every low-range read by ten times that ratio instead of by 100. The gain-10 read is taken as 10 exactly. N1a's offset then cancels, except for the change of its gm/Id between 200 nA and the current read, and the scatter of a 50 nA read falls to the ``gain100_calibrated`` row. Of the overlap currents (200 nA to 5 uA) 200 nA gives the least scatter.
-9. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
+9. Voltage read. Set the tester to force 0 A (or read with a meter of 1 Gohm or more) before sending a voltage frame, command byte ``0x88`` (en and vsense set). No pre window is needed, and cs_n can rise after the 24th bit. Read the pad after the source resistance of vsen and the pad's capacitance have settled, and send a current frame (or a wrong key) to leave voltage mode. A tester that still forces the pad in voltage mode pushes up to 0.3 mA into vsen (row ``vsense_misuse``), which vsen's source must tolerate.
+10. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
 
 Model
 -----
@@ -191,7 +211,7 @@ The model has a range pin, like the port, and above ``vrange`` (0.9 V) it switch
 Limits of use
 -------------
 
-The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, input currents of 200 nA to 50 uA (50 nA to 5 uA in the low range) and the pad between 1.8 V and 2.8 V. Between 50 nA and 70 uA the gain is given by the model alone (the stretch row). Below 1.8 V on the pad the copy holds to about 1.5 V at 70 uA and lower at smaller currents, but no row covers it. The pad must not go above vdd or below vss by more than a diode drop in operation. The port is a DC measurement path: its settling is specified at 20 us (100 us in the low range), and it is not meant to carry a signal. vsense is held by the controller but acts on nothing yet.
+The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, input currents of 200 nA to 50 uA (50 nA to 5 uA in the low range) and the pad between 1.8 V and 2.8 V. Between 50 nA and 70 uA the gain is given by the model alone (the stretch row). Below 1.8 V on the pad the copy holds to about 1.5 V at 70 uA and lower at smaller currents, but no row covers it. The pad must not go above vdd or below vss by more than a diode drop in operation. The port is a DC measurement path: its settling is specified at 20 us (100 us in the low range), and it is not meant to carry a signal.
 
 Open rows
 ---------

@@ -1,9 +1,9 @@
 * key frames from the tester to the test-entry controller, for the benches that drive the port
 * through its synthesised controller
 
-* whole port with its four sourced inputs, en, pre, sel0..3 and range driven by the caller; pin currents
+* whole port with its four sourced inputs, en, pre, sel0..3, range and vsense driven by the caller; pin currents
 * are read as i(v.xbench.vpin0) and so on
-.subckt probe_port vdd vddl vsrc pad ref0 ref1 ref2 ref3 en pre sel0 sel1 sel2 sel3 range
+.subckt probe_port vdd vddl vsrc pad ref0 ref1 ref2 ref3 en pre sel0 sel1 sel2 sel3 range vsense vsen
 xsource0 src0 ref0 vsrc input_source
 xsource1 src1 ref1 vsrc input_source
 xsource2 src2 ref2 vsrc input_source
@@ -12,7 +12,7 @@ vpin0 src0 iin0 0
 vpin1 src1 iin1 0
 vpin2 src2 iin2 0
 vpin3 src3 iin3 0
-xdut vdd vddl 0 iin0 iin1 iin2 iin3 en pre sel0 sel1 sel2 sel3 range pad jura_probe
+xdut vdd vddl 0 iin0 iin1 iin2 iin3 en pre sel0 sel1 sel2 sel3 range vsense vsen pad jura_probe
 .ends probe_port
 
 * bit n of an integer word

@@ -23,7 +23,7 @@ ccable pad 0 100p
 
 * whole port with its four sourced inputs and seven driven pins; pin currents are read
 * as i(v.xbench.vpin0) and so on
-.subckt probe_bench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in sel1_in sel2_in sel3_in range_in
+.subckt probe_bench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in sel1_in sel2_in sel3_in range_in vsense_in vsen
 xsource0 src0 ref0 vsrc input_source
 xsource1 src1 ref1 vsrc input_source
 xsource2 src2 ref2 vsrc input_source
@@ -39,5 +39,6 @@ xdrive_sel1 sel1_in sel1 vddl pin_driver
 xdrive_sel2 sel2_in sel2 vddl pin_driver
 xdrive_sel3 sel3_in sel3 vddl pin_driver
 xdrive_range range_in range vddl pin_driver
-xdut vdd vddl 0 iin0 iin1 iin2 iin3 en pre sel0 sel1 sel2 sel3 range pad jura_probe
+xdrive_vsense vsense_in vsense vddl pin_driver
+xdut vdd vddl 0 iin0 iin1 iin2 iin3 en pre sel0 sel1 sel2 sel3 range vsense vsen pad jura_probe
 .ends probe_bench
