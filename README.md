@@ -118,7 +118,7 @@ The datasheet's curves are drawn by `python3 doc/plot_datasheet.py` from a whole
 
 | folder | content |
 | --- | --- |
-| circuit/ | one SPICE subcircuit per block, each size with its reason |
+| circuit/ | one SPICE subcircuit per block, each size with its reason, and the top's xschem symbol `jura_probe.sym`, which netlists as a bare instance line with the pins in the subcircuit's order |
 | bench/ | ngspice decks, one per bench |
 | model/ | the Verilog-A model, its fit and the model benches of both ranges |
 | logic/ | the test-entry controller, its testbench, reset test, synthesis and flow |
