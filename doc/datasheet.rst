@@ -86,9 +86,13 @@ After reset the port is off and no channel is selected: en and pre are low, ever
 
 Each channel reaches nin through two switches in series and its dummy through two more. While the port is on, the middle node of every open pair is held at the copier's copy of nin by a weak guard switch, so the inner switch has almost no voltage across it and a quiet neighbour (an input at 0 A) cannot drain nin. A small p+ junction to vdd on nin returns what the n+ junctions of the selected path take, so the input loss stays within a few tens of picoamperes at every corner. With the port off the guard line is released.
 
-The tester sends a 24-bit frame while cs_n is low, MSB first: the 16-bit key ``0xB62D`` and then the command byte ``{en, 0, 0, 0, vsense, range, ch[1:0]}``. The 24th rising edge of sclk commits the frame. With the right key the controller loads en, range and the one-hot select of ch, and raises pre. With any other key it turns the port off, deselects every channel and returns range to 0, and pre stays low. Clocks after the 24th bit are ignored until cs_n rises, so the tester can keep its clock running through the pre window. pre falls when cs_n rises.
+The tester sends a 24-bit frame while cs_n is low, MSB first: the 16-bit key ``0xB62D`` and then the command byte ``{en, 0, 0, 0, vsense, range, ch[1:0]}``. The 24th rising edge of sclk commits the frame. With the right key the controller loads en, range and the one-hot select of ch, holds vsense low and raises pre. Clocks after the 24th bit are ignored until cs_n rises, so the tester can keep its clock running through the pre window. pre falls when cs_n rises.
 
-For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` the same channel in the low range, and ``0xB62D01`` selects channel 1 into the mirror with the pad switch open.
+A frame with the right key and both en and vsense set is a voltage frame. It drives vsense high and en low, so the pad switch stays open, and pre does not rise. The controller still loads range and the select of ch from the frame, because nothing reaches the pad while en is low. vsense stays high until reset or until a complete frame other than a voltage frame comes in, with the right key or not.
+
+With any other key the controller turns the port off, clears vsense, deselects every channel and returns range to 0, and pre stays low.
+
+For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` the same channel in the low range, ``0xB62D01`` selects channel 1 into the mirror with the pad switch open, and ``0xB62D8A`` is a voltage frame on channel 2.
 
 A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until some microseconds after out returns.
 

@@ -48,6 +48,7 @@ module reset_tb;
 
     initial begin
         logic [23:0] bits;
+        logic [23:0] voltage_bits;
 
         $timeformat(-9, 0, " ns", 10);
 
@@ -59,12 +60,18 @@ module reset_tb;
         #(4 * HALF_PERIOD);
         count_unknown("rst_n low, inputs unknown");
 
-        // reset held through a valid frame and random bits, with some bits unknown
+        // reset held through a current frame, a voltage frame and random bits, some of them unknown
         sclk = 1'b0;
         cs_n = 1'b0;
         #HALF_PERIOD;
         bits = {KEY, 8'b1000_0110};
+        voltage_bits = {KEY, 8'b1000_1101};
         for (int i = 0; i < 24; i++) clock_bit(bits[23 - i]);
+        #SETUP cs_n = 1'b1;
+        #HALF_PERIOD;
+        cs_n = 1'b0;
+        #HALF_PERIOD;
+        for (int i = 0; i < 24; i++) clock_bit(voltage_bits[23 - i]);
         for (int i = 0; i < 16; i++) clock_bit(i % 5 == 2 ? 1'bx : $random(seed) & 1);
         cs_n = 1'bx;
         clock_bit(1'bx);
@@ -96,6 +103,30 @@ module reset_tb;
         #SETUP cs_n = 1'b1;
         #HALF_PERIOD;
         count_unknown("cs_n high after the first frame");
+
+        cs_n = 1'b0;
+        #HALF_PERIOD;
+        for (int i = 0; i < 24; i++) clock_bit(voltage_bits[23 - i]);
+        count_unknown("voltage frame");
+        #SETUP cs_n = 1'b1;
+        #HALF_PERIOD;
+        count_unknown("cs_n high after the voltage frame");
+
+        // reset again out of the voltage frame, every other input unknown
+        rst_n = 1'b0;
+        sclk  = 1'bx;
+        cs_n  = 1'bx;
+        sdi   = 1'bx;
+        #(4 * HALF_PERIOD);
+        count_unknown("rst_n low after the voltage frame");
+
+        sclk = 1'b0;
+        cs_n = 1'b1;
+        sdi  = 1'b0;
+        #HALF_PERIOD;
+        rst_n = 1'b1;
+        #HALF_PERIOD;
+        count_unknown("rst_n released after the voltage frame");
 
         $display("instants = %0d", instants);
         $display("unknown_outputs = %0d", unknown);

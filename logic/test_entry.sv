@@ -1,8 +1,10 @@
-// Keyed test entry for the JURA-PROBE current port. A 24-bit frame (16-bit key, then the command
-// byte {en, 0, 0, 0, vsense, range, ch[1:0]}) is shifted in MSB first while cs_n is low, and its
-// 24th bit commits it: a matching key loads the command and raises pre, any other key turns the
-// port off and returns it to the high range. Later clocks are ignored until cs_n rises, which
-// clears the bit count and drops pre.
+// The keyed test entry of the JURA-PROBE port takes a 24-bit frame (16-bit key, then the command
+// byte {en, 0, 0, 0, vsense, range, ch[1:0]}) MSB first while cs_n is low, commits it on the 24th
+// bit and ignores later clocks until cs_n rises, which clears the bit count and drops pre. A
+// matching key loads the command and raises pre, but a voltage frame (en and vsense both set)
+// drives vsense high and en low and leaves pre low. We load sel and range from a voltage frame
+// all the same, because the analog side gates the port by en. Any other key turns the port off,
+// clears vsense and returns it to the high range.
 
 module test_entry #(
     parameter logic [15:0] KEY = 16'hB62D
@@ -29,10 +31,12 @@ module test_entry #(
     logic        last_bit;
     logic [23:0] frame;
     logic        key_match;
+    logic        voltage_frame;
 
-    assign last_bit  = (count == 5'(FRAME_BITS - 1));
-    assign frame     = {shift, sdi};
-    assign key_match = (frame[23:8] == KEY);
+    assign last_bit      = (count == 5'(FRAME_BITS - 1));
+    assign frame         = {shift, sdi};
+    assign key_match     = (frame[23:8] == KEY);
+    assign voltage_frame = frame[7] & frame[3];
 
     // bit count, held at 24 once the frame is in
     always_ff @(posedge sclk or negedge frame_clear_n) begin
@@ -55,7 +59,7 @@ module test_entry #(
     always_ff @(posedge sclk or negedge frame_clear_n) begin
         if (!frame_clear_n) begin
             pre <= 1'b0;
-        end else if (last_bit && key_match) begin
+        end else if (last_bit && key_match && !voltage_frame) begin
             pre <= 1'b1;
         end
     end
@@ -69,14 +73,15 @@ module test_entry #(
             range  <= 1'b0;
         end else if (last_bit) begin
             if (key_match) begin
-                en     <= frame[7];
+                en     <= frame[7] & ~voltage_frame;
                 sel    <= 4'b0001 << frame[1:0];
-                vsense <= frame[3];
+                vsense <= voltage_frame;
                 range  <= frame[2];
             end else begin
-                en    <= 1'b0;
-                sel   <= '0;
-                range <= 1'b0;
+                en     <= 1'b0;
+                sel    <= '0;
+                vsense <= 1'b0;
+                range  <= 1'b0;
             end
         end
     end

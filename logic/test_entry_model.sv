@@ -20,22 +20,31 @@ module test_entry_model #(
 
     task automatic commit();
         if (frame[23:8] !== KEY) begin
-            en    = 1'b0;
-            sel   = 4'b0000;
-            range = 1'b0;
+            en     = 1'b0;
+            sel    = 4'b0000;
+            vsense = 1'b0;
+            range  = 1'b0;
             return;
         end
 
-        en     = frame[7];
-        vsense = frame[3];
-        range  = frame[2];
+        range = frame[2];
         case (frame[1:0])
             2'd0: sel = 4'b0001;
             2'd1: sel = 4'b0010;
             2'd2: sel = 4'b0100;
             2'd3: sel = 4'b1000;
         endcase
-        pre = 1'b1;
+
+        // voltage frame, no precharge
+        if (frame[7] && frame[3]) begin
+            en     = 1'b0;
+            vsense = 1'b1;
+            return;
+        end
+
+        en     = frame[7];
+        vsense = 1'b0;
+        pre    = 1'b1;
     endtask
 
     always @(negedge rst_n) begin

@@ -49,8 +49,11 @@ module test_entry_tb;
                          state[7], state[6], state[5:2], state[1], state[0]);
     endfunction
 
-    function automatic logic [7:0] selected(logic [7:0] command, logic precharge);
-        return {command[7], precharge, 4'b0001 << command[1:0], command[3], command[2]};
+    // state at the 24th bit of a matching frame
+    function automatic logic [7:0] loaded(logic [7:0] command_byte);
+        logic voltage;
+        voltage = command_byte[7] & command_byte[3];
+        return {command_byte[7] & ~voltage, ~voltage, 4'b0001 << command_byte[1:0], voltage, command_byte[2]};
     endfunction
 
     function automatic logic [7:0] command(logic enable, logic sense, logic high_range, logic [1:0] channel);
@@ -62,7 +65,7 @@ module test_entry_tb;
         $display("FAIL %t  %s: %s", $time, step, what);
     endtask
 
-    // DUT against model, and en only with exactly one channel
+    // DUT against model, en only with exactly one channel and never with vsense
     task automatic compare();
         logic [7:0] actual;
         logic [7:0] reference;
@@ -73,6 +76,8 @@ module test_entry_tb;
             fail($sformatf("dut %s, model %s", describe(actual), describe(reference)));
         if (en !== 1'b0 && ($isunknown(sel) || $countones(sel) != 1))
             fail($sformatf("en=%b with sel=%b", en, sel));
+        if (en !== 1'b0 && vsense !== 1'b0)
+            fail($sformatf("en=%b with vsense=%b", en, vsense));
     endtask
 
     // DUT against the value the case itself predicts
@@ -135,7 +140,7 @@ module test_entry_tb;
     task automatic good_frame(logic [7:0] command_byte);
         select();
         clock_bits({KEY, command_byte}, 0, 23);
-        expected = selected(command_byte, 1'b1);
+        expected = loaded(command_byte);
         expect_state("24th bit");
         deselect();
         expected[6] = 1'b0;
@@ -145,10 +150,29 @@ module test_entry_tb;
     task automatic wrong_frame(logic [15:0] key, logic [7:0] command_byte);
         select();
         clock_bits({key, command_byte}, 0, 23);
-        expected = {2'b00, 4'b0000, expected[1], 1'b0};
+        expected = '0;
         expect_state("wrong key");
         deselect();
         expect_state("cs_n high");
+    endtask
+
+    // a tester may keep the clock running, even through a second valid frame
+    task automatic frame_then_clocks(logic [7:0] command_byte, logic [7:0] second_byte);
+        logic [23:0] bits;
+        select();
+        clock_bits({KEY, command_byte}, 0, 23);
+        expected = loaded(command_byte);
+        expect_state("24th bit");
+        clock_random(24);
+        bits = {KEY, second_byte};
+        for (int i = 0; i < 24; i++) begin
+            clock_bit(bits[23 - i]);
+            expect_state("extra clock");
+        end
+        clock_random(24);
+        deselect();
+        expected[6] = 1'b0;
+        expect_state("pre after cs_n high");
     endtask
 
     initial begin
@@ -165,21 +189,36 @@ module test_entry_tb;
         step = "power-up reset";
         pulse_reset();
 
-        // every channel with en set and cleared, each at its own vsense and range
-        step = "channel 0 on";  good_frame(command(1, 1, 0, 0));
-        step = "channel 1 on";  good_frame(command(1, 0, 1, 1));
-        step = "channel 2 on";  good_frame(command(1, 1, 1, 2));
-        step = "channel 3 on";  good_frame(command(1, 0, 0, 3));
-        step = "channel 0 off"; good_frame(command(0, 0, 1, 0));
-        step = "channel 1 off"; good_frame(command(0, 1, 0, 1));
-        step = "channel 2 off"; good_frame(command(0, 0, 0, 2));
-        step = "channel 3 off"; good_frame(command(0, 1, 1, 3));
+        // every channel as a current frame, then as a voltage frame, then off with the vsense bit set
+        step = "channel 0 current"; good_frame(command(1, 0, 0, 0));
+        step = "channel 1 current"; good_frame(command(1, 0, 1, 1));
+        step = "channel 2 current"; good_frame(command(1, 0, 1, 2));
+        step = "channel 3 current"; good_frame(command(1, 0, 0, 3));
+        step = "channel 0 voltage"; good_frame(command(1, 1, 1, 0));
+        step = "channel 0 off";     good_frame(command(0, 1, 0, 0));
+        step = "channel 1 voltage"; good_frame(command(1, 1, 0, 1));
+        step = "channel 1 off";     good_frame(command(0, 1, 1, 1));
+        step = "channel 2 voltage"; good_frame(command(1, 1, 0, 2));
+        step = "channel 2 off";     good_frame(command(0, 1, 0, 2));
+        step = "channel 3 voltage"; good_frame(command(1, 1, 1, 3));
+        step = "channel 3 off";     good_frame(command(0, 0, 1, 3));
 
-        step = "wrong key";
+        step = "current after voltage";
+        good_frame(command(1, 1, 1, 2));
+        good_frame(command(1, 0, 1, 2));
+        step = "voltage after current";
+        good_frame(command(1, 1, 0, 0));
+        step = "voltage after voltage";
+        good_frame(command(1, 1, 1, 1));
+
+        step = "wrong key after a current frame";
+        good_frame(command(1, 0, 1, 3));
+        wrong_frame(~KEY, command(1, 1, 0, 1));
+        step = "wrong key after a voltage frame";
         good_frame(command(1, 1, 1, 3));
         wrong_frame(~KEY, command(1, 0, 0, 1));
 
-        // a 15-bit compare passes one of these
+        // a 15-bit compare passes one of these, and each odd bit is tried after a voltage frame
         for (int position = 15; position >= 0; position--) begin
             step = $sformatf("key bit %0d wrong", position);
             good_frame(command(1, position[0], position[1], position[3:2]));
@@ -201,29 +240,17 @@ module test_entry_tb;
         clock_bits({KEY, command(1, 0, 0, 3)}, 0, 22);
         deselect();
         expect_state("cs_n high after 23 bits");
-        good_frame(command(1, 1, 0, 2));
+        good_frame(command(1, 0, 0, 2));
 
         step = "clocks with cs_n high";
         clock_bits({KEY, command(1, 0, 1, 1)}, 0, 23);
         expect_state("24 clocks with cs_n high");
         good_frame(command(1, 0, 0, 3));
 
-        // a tester may keep the clock running, even through a second valid frame
         step = "clocks after the 24th bit";
-        select();
-        clock_bits({KEY, command(1, 1, 1, 0)}, 0, 23);
-        expected = selected(command(1, 1, 1, 0), 1'b1);
-        expect_state("24th bit");
-        clock_random(24);
-        bits = {KEY, command(0, 0, 0, 2)};
-        for (int i = 0; i < 24; i++) begin
-            clock_bit(bits[23 - i]);
-            expect_state("extra clock");
-        end
-        clock_random(24);
-        deselect();
-        expected[6] = 1'b0;
-        expect_state("pre after cs_n high");
+        frame_then_clocks(command(1, 0, 1, 0), command(0, 0, 0, 2));
+        step = "clocks after a voltage frame";
+        frame_then_clocks(command(1, 1, 0, 1), command(1, 0, 1, 3));
 
         step = "reset in mid-frame";
         good_frame(command(1, 1, 1, 2));
@@ -239,13 +266,23 @@ module test_entry_tb;
 
         step = "reset while pre is high";
         select();
-        clock_bits({KEY, command(1, 1, 0, 3)}, 0, 23);
-        expected = selected(command(1, 1, 0, 3), 1'b1);
+        clock_bits({KEY, command(1, 0, 0, 3)}, 0, 23);
+        expected = loaded(command(1, 0, 0, 3));
         expect_state("24th bit");
         pulse_reset();
         deselect();
         expect_state("cs_n high after reset");
         good_frame(command(1, 0, 0, 0));
+
+        step = "reset in a voltage frame";
+        select();
+        clock_bits({KEY, command(1, 1, 1, 2)}, 0, 23);
+        expected = loaded(command(1, 1, 1, 2));
+        expect_state("24th bit");
+        pulse_reset();
+        deselect();
+        expect_state("cs_n high after reset");
+        good_frame(command(1, 0, 1, 2));
 
         step = "end";
         #(4 * HALF_PERIOD);
