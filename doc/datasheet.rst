@@ -82,12 +82,9 @@ The controller ``test_entry`` (``logic/test_entry.sv``), on vddl:
    * - rst_n
      - in
      - asynchronous reset, active low, from the chip's power-on reset
-   * - en, pre, sel[3:0], range
+   * - en, pre, sel[3:0], range, vsense
      - out
-     - to the macro's en, pre, sel0 to sel3 and range
-   * - vsense
-     - out
-     - reserved for the voltage-sense channel; held, not connected
+     - to the macro's en, pre, sel0 to sel3, range and vsense
 
 Operation
 ---------
@@ -196,7 +193,7 @@ Tester procedure
 6. Leakage. Do not subtract a port-off reading. With the port off the pad leaks up to 20 nA at 125 C through the open pad switch and the ESD diodes, but with the port on that path is not there: the pad side then adds under 0.1 nA. What the port loses at low currents is taken from the input, between the pin and N1, where no pad reading can see it, and the guarded steering holds it to the ``input_loss`` row (0.4 nA at most at 125 C). It is already inside every gain row.
 7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off and returns it to the gain of 10.
 8. Range ratio. The low range's gain spreads by about 1% from part to part, because N1a is a single instance. Where a low-range read needs better, read one channel that carries about 200 nA in both ranges, take the ratio of the two pad currents, and divide every low-range read by ten times that ratio instead of by 100. The gain-10 read is taken as 10 exactly. N1a's offset then cancels, except for the change of its gm/Id between 200 nA and the current read, and the scatter of a 50 nA read falls to the ``gain100_calibrated`` row. Of the overlap currents (200 nA to 5 uA) 200 nA gives the least scatter.
-9. Voltage read. Set the tester to force 0 A (or read with a meter of 1 Gohm or more) before sending a voltage frame, command byte ``0x88`` (en and vsense set). No pre window is needed, and cs_n can rise after the 24th bit. Read the pad after the source resistance of vsen and the pad's capacitance have settled, and send a current frame (or a wrong key) to leave voltage mode. A tester that still forces the pad in voltage mode pushes up to 0.3 mA into vsen (row ``vsense_misuse``), which vsen's source must tolerate.
+9. Voltage read. Set the tester to force 0 A (or read with a meter of 1 Gohm or more) before sending a voltage frame, command byte ``0x88 + ch`` (en and vsense set, the channel bits unused). No pre window is needed, and cs_n can rise after the 24th bit. Read the pad after the source resistance of vsen and the pad's capacitance have settled, and send a current frame (or a wrong key) to leave voltage mode. A tester that still forces the pad in voltage mode pushes up to 0.3 mA into vsen (row ``vsense_misuse``), which vsen's source must tolerate.
 10. Pad out of the window. If the pad has left the window (a contact test at 0 V, say), return it to the window and send the frame again before reading, then wait as in step 5. The port recovers without the second frame too (row ``pad_recovery``), and the re-commit is held to the same 20 us (row ``pad_recovery_recommit``).
 
 Model

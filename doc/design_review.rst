@@ -188,7 +188,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - The copier's input pair at 2.8 times its area (W 340 L 10) in a well on vdd rather than on the tail, so its gate capacitance no longer couples nin to the tail, its NMOS cascodes at four times their area, and 12.5 pF of compensation. Every other attempt is in the design failures.
      - ``settling_mismatch`` in CI (30 samples at tt), and ``make settling_mismatch100`` (100 samples at tt, seed 11).
-     - CI's 30 samples read 8.0 to 13.6 us (join-error sigma 0.307 mV) and the 100-sample run 8.0 to 16.5 us (0.374 mV), on the core before its redraw; the 100-sample run has not been repeated on the redrawn core. Every sample settles within 20 us with 3.5 us to spare, but the 100-sample sigma is over the 0.35 mV aimed at, because the pair's area is bounded by ``nin_cap_200n`` (3.78 pF of 4 pF at ss_cold) once its well is on vdd. At ss and ff, 125 C and 3.0 V (crossings) the larger copier is not settled when pre falls, and settling or enabling takes 20.0 to 23.9 us there (see the README). Fixed for the locked corners, open for the sigma and the hot low-supply crossings.
+     - CI's 30 samples read 8.0 to 13.6 us (join-error sigma 0.307 mV). The 100-sample run read 8.0 to 16.5 us with a sigma of 0.374 mV on the core before its redraw, over the 0.35 mV aimed at, and 8.0 to 16.5 us with 0.317 mV on the redrawn, extracted core (``make settling_mismatch100`` on the circuit of commit 502c8bf), so the sigma is now met. Every sample settles within 20 us with 3.5 us to spare. At ss and ff, 125 C and 3.0 V (crossings) the larger copier is not settled when pre falls, and settling or enabling takes 20.0 to 23.9 us there (see the README). Fixed for the locked corners and the sigma, open for the hot low-supply crossings.
    * - 25
      - On a fresh clone ``make`` printed "there is no file build/gds/drccm_core.gds" for every bench and exited 0.
      - medium

@@ -32,7 +32,7 @@ Row ``settling_mismatch``, 20 us over 30 samples at tt, and a join-error sigma o
 5. A pair of W 380, the cascodes at four times their area and 8 pF in series with a 6.2 kohm res_high_po (a zero near 3 MHz): the idle margin came back to 65.7 deg or more, but ``enable_settling`` read 32.9 us at ss_cold. In the enable case x collapses and g4 kicks late in the pre window, and the wide pair's gate and well capacitance pull nin about 30 mV under its final value, which has not recovered when pre falls. With 10.4 pF it read 30.4 us and with 12.8 pF 23.0 us.
 6. The pair at W 420 L 10 (4200 um2), the NMOS cascodes at W 80 L 4 (four times their area, same W/L), the loads as they were and 12.5 pF of compensation: a join-error sigma of 0.30 mV over 100 samples (seed 11) and every row met on the landed mux, but with less margin. ``copier_pm_200n`` read 57.6 deg at fs_cold_hv, ``pad_recovery`` 18.1 us at ff_hot (it read 6.2 us), and ``settling`` 15.6 us at ss_cold. With the guarded mux beside it, ``enable_settling`` read 18.9 us at ss_cold, and 22.4 us or 28.5 us with the guard line held off or held on throughout (``enable`` bench at ss_cold on scratch copies), so the row sat on an edge that any small change moved.
 7. The cause was the pair's well, which was tied to the tail. In weak inversion most of the gate capacitance goes to the body, so the whole 4200 um2 coupled nin to the tail, and the tail follows the lower input. When x collapses late in the enable window, g2 and cout are kicked down, the tail follows cout and pulls nin about 30 mV under its final value, and nin has not recovered when pre falls. With the well on vdd the same design enabled in 8.1 us at ss_cold, but the gate capacitance then loads nin, which read 4.19 pF at ss_cold against the 4 pF of the ``nin_cap_200n`` row (``oppoint`` bench).
-8. Kept: the well on vdd and the pair at W 340 L 10 (3400 um2), with the cascodes and compensation of attempt 6. nin reads 3.78 pF at ss_cold, and CI's 30 samples read a join-error sigma of 0.307 mV (0.326 mV at W 300, 0.277 mV at W 420, all with the well on vdd; ``settling`` bench at tt). Over 100 samples (``make settling_mismatch100``, seed 11) settling takes 8.0 to 16.5 us, inside the 20 us with 3.5 us to spare, but the join-error sigma reads 0.374 mV, over the 0.35 mV aimed at. The static estimate gives 0.331 mV, of which the pair is 0.291 mV (its threshold spread alone) and the loads 0.146 mV, so the pair's area, which the ``nin_cap_200n`` row now bounds, is what is left to trade.
+8. Kept: the well on vdd and the pair at W 340 L 10 (3400 um2), with the cascodes and compensation of attempt 6. nin reads 3.78 pF at ss_cold, and CI's 30 samples read a join-error sigma of 0.307 mV (0.326 mV at W 300, 0.277 mV at W 420, all with the well on vdd; ``settling`` bench at tt). Over 100 samples (``make settling_mismatch100``, seed 11) settling takes 8.0 to 16.5 us, inside the 20 us with 3.5 us to spare, but the join-error sigma reads 0.374 mV, over the 0.35 mV aimed at. The same run on the redrawn core (every mirror device one two-finger instance) read 8.0 to 16.5 us and 0.317 mV, within it. The static estimate gives 0.331 mV, of which the pair is 0.291 mV (its threshold spread alone) and the loads 0.146 mV, so the pair's area, which the ``nin_cap_200n`` row now bounds, is what is left to trade.
 9. A well driven by a small PMOS follower of nin, so that the pair's gate capacitance is bootstrapped without the tail's kick, with the pair back at W 420: nin read 2.10 pF at ss_cold, but ``enable_settling`` read 29.1 us at ss_cold and ``copier_pm_200n`` 58.0 deg at fs_cold_hv (``enable``, ``oppoint`` and ``copier`` benches on a scratch copy). Not kept.
 10. The crossings found the copier too slow at ss, 125 C and 3.0 V (``signoff sim signoff/crossings/crossings.toml BENCH --corner ss_hot_lv``), where the resistor bias gives the least current: with attempt 8, ``settling`` read 23.9 us with 2.5 mV of join error and ``enable_settling`` 21.9 us, and ``enable_settling`` 20.04 us at ff, 125 C, 3.0 V (``ff_hot_lv``). The landed copier had read 8.1 and 12.4 us at ss_hot_lv. The copier is not settled when pre falls, because 12.5 pF on the same tail current settles more slowly: with 8 pF the join error halved (16.1 us), and with the guard line held off nothing changed.
 11. A tail of six times the bias branch (W 60 L 4), since in weak inversion every pole of the copier scales with its current and the phase margin stays: ``settling`` read 9.8 us and ``enable_settling`` 16.8 us at ss_hot_lv, but ``enable_settling`` read 35.2 us at fs_cold_hv, a locked corner, and the systematic join error at ff_hot rose to 0.71 mV (10.4 us). Eight times the bias branch left 1.7 mV at ff_hot (18.5 us), where the loads run out of room under the output. Not kept: attempt 8 stands, and the three crossing misses stand in ``signoff/pending``. A copier bias that does not follow the supply, planned with the drawing of the precharge block, is the next step.

@@ -82,7 +82,7 @@ The gain bench reads channel 0 twice, with the other three channels at 50 uA and
 
 The low range (range pin high) reads 50 nA to 5 uA at a gain of 100. Every mirror device is the same two-finger instance of W 7.6 um, L 14 um, so the gain is a count: N1a alone carries the input, and N1b's nine instances have their gates pulled to vss. Its rows are met at every corner (gain 99.55 to 99.997, input loss at most 0.204 nA at ff_hot, settling from a 5 uA to a 50 nA channel 30.0 us with the 30 us pre window, model agreement at most 0.038%). N1a is a single instance, so the low range's gain spreads by 0.98% (sigma over mean at 500 nA, 30 samples), and the datasheet's procedure divides the range ratio out at 200 nA, which leaves a sigma of 0.65% at 50 nA against the 0.7% allowed. The same 30-sample run read 0.50% on the core as first drawn, with wider gate bars, so the calibrated figure sits close to its limit and moves from draw to draw.
 
-A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.315% on the redrawn, extracted core. `make settling_mismatch100` (the settling case over 100 samples at tt, seed 11) was not run again on the redrawn core; on the core before it, it took 8.0 to 16.5 us with a join-error sigma of 0.374 mV. CI's 30 samples now read 8.0 to 13.6 us.
+A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.315% on the redrawn, extracted core. `make settling_mismatch100` (the settling case over 100 samples at tt, seed 11) took 8.0 to 16.5 us on the redrawn, extracted core, with a join-error sigma of 0.317 mV (0.374 mV on the core before it); that run was made on the circuit of commit 502c8bf, before the voltage-sense path was added. CI's 30 samples now read 8.0 to 13.6 us.
 
 The redrawn core has 121 devices and about 2.6 pF of wiring where the core of ten-finger units had 16 devices and 0.9 pF. Its g2 line carries about 1 pF more, so `line_tau_200n` (the joined line's time constant at 200 nA, a design review bound) reads 9.18 us at ff_hot against 9 us and stands in `signoff/pending` with three attempts, while every settling row is met. Under the signoff's HSPICE compatibility most DC points of the larger extracted core fall back to gmin stepping, so both configurations solve with KLU, the core bench sweeps twelve and ten currents rather than a linear grid, and `make signoff` runs the two configurations side by side.
 
