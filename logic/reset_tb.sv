@@ -46,6 +46,16 @@ module reset_tb;
         #(HALF_PERIOD - SETUP);
     endtask
 
+    task automatic send_frame(logic [23:0] frame_bits, string name);
+        cs_n = 1'b0;
+        #HALF_PERIOD;
+        for (int i = 0; i < 24; i++) clock_bit(frame_bits[23 - i]);
+        count_unknown(name);
+        #SETUP cs_n = 1'b1;
+        #HALF_PERIOD;
+        count_unknown({"cs_n high after the ", name});
+    endtask
+
     initial begin
         logic [23:0] bits;
         logic [23:0] voltage_bits;
@@ -96,21 +106,8 @@ module reset_tb;
         #SETUP cs_n = 1'b1;
         #HALF_PERIOD;
 
-        cs_n = 1'b0;
-        #HALF_PERIOD;
-        for (int i = 0; i < 24; i++) clock_bit(bits[23 - i]);
-        count_unknown("first frame");
-        #SETUP cs_n = 1'b1;
-        #HALF_PERIOD;
-        count_unknown("cs_n high after the first frame");
-
-        cs_n = 1'b0;
-        #HALF_PERIOD;
-        for (int i = 0; i < 24; i++) clock_bit(voltage_bits[23 - i]);
-        count_unknown("voltage frame");
-        #SETUP cs_n = 1'b1;
-        #HALF_PERIOD;
-        count_unknown("cs_n high after the voltage frame");
+        send_frame(bits, "first frame");
+        send_frame(voltage_bits, "voltage frame");
 
         // reset again out of the voltage frame, every other input unknown
         rst_n = 1'b0;
