@@ -46,6 +46,15 @@ module reset_tb;
         #(HALF_PERIOD - SETUP);
     endtask
 
+    task automatic reset_unknown(string name);
+        rst_n = 1'b0;
+        sclk  = 1'bx;
+        cs_n  = 1'bx;
+        sdi   = 1'bx;
+        #(4 * HALF_PERIOD);
+        count_unknown(name);
+    endtask
+
     task automatic send_frame(logic [23:0] frame_bits, string name);
         cs_n = 1'b0;
         #HALF_PERIOD;
@@ -63,12 +72,7 @@ module reset_tb;
         $timeformat(-9, 0, " ns", 10);
 
         // reset held, every other input unknown
-        rst_n = 1'b0;
-        sclk  = 1'bx;
-        cs_n  = 1'bx;
-        sdi   = 1'bx;
-        #(4 * HALF_PERIOD);
-        count_unknown("rst_n low, inputs unknown");
+        reset_unknown("rst_n low, inputs unknown");
 
         // reset held through a current frame, a voltage frame and random bits, some of them unknown
         sclk = 1'b0;
@@ -110,12 +114,7 @@ module reset_tb;
         send_frame(voltage_bits, "voltage frame");
 
         // reset again out of the voltage frame, every other input unknown
-        rst_n = 1'b0;
-        sclk  = 1'bx;
-        cs_n  = 1'bx;
-        sdi   = 1'bx;
-        #(4 * HALF_PERIOD);
-        count_unknown("rst_n low after the voltage frame");
+        reset_unknown("rst_n low after the voltage frame");
 
         sclk = 1'b0;
         cs_n = 1'b1;
