@@ -86,7 +86,7 @@ A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so t
 
 The redrawn core has 121 devices and about 2.6 pF of wiring where the core of ten-finger units had 16 devices and 0.9 pF. Its g2 line carries about 1 pF more, so `line_tau_200n` (the joined line's time constant at 200 nA, a design review bound) reads 9.18 us at ff_hot against 9 us and stands in `signoff/pending` with three attempts, while every settling row is met. Under the signoff's HSPICE compatibility most DC points of the larger extracted core fall back to gmin stepping, so both configurations solve with KLU, the core bench sweeps twelve and ten currents rather than a linear grid, and `make signoff` runs the two configurations side by side.
 
-The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off. It takes about 15 minutes a corner, so it runs outside CI and stands in `signoff/pending`. It was not run on this tree. On the core before its redraw as identical instances it read a worst gain error of 0.052% and 12.4 nA on the pad after the wrong key at tt (`signoff sim signoff/frames/frames.toml function_frames --corner tt`, 15.6 minutes). The other three corners were last run on the circuit before the guarded steering and the larger copier, which read 0.049% at ss_cold, 0.062% at fs_cold_hv and 0.049% at ff_hot, and 13.0, 9.3 and 5.9 nA after the wrong key.
+The key-frame bench (`make frames`, `bench/function_frames.sp`) drives the whole circuit through the synthesised controller on the kit's transistor-level cells: four channel frames at 1, 5, 20 and 50 uA, then a frame with one wrong key bit after which the pad must be off, and last a voltage frame read at 0 A with vsen at 1.2 V behind 50 kohm. It takes 15 to 20 minutes a corner, so it runs outside CI and stands in `signoff/pending`. On this tree it was run at tt only (`signoff sim signoff/frames/frames.toml function_frames --corner tt`, 33 minutes on a loaded machine), and read a worst gain error of 0.073%, 16.7 nA on the pad after the wrong key and a read error of 0.26 mV in the voltage frame. On the core before its redraw it read 0.052% and 12.4 nA at tt. The other three corners were last run on the circuit before the guarded steering and the larger copier, which read 0.049% at ss_cold, 0.062% at fs_cold_hv and 0.049% at ff_hot, and 13.0, 9.3 and 5.9 nA after the wrong key.
 
 `make crossings` runs each block's shortest bench once at the pairings of process, temperature, supply and passives that the specification's ranges allow outside the four corners, and writes its figures and failures to `doc/crossings.rst`. That file was last written on the circuit before the guarded steering and the larger copier, when one vddl bench held both the power-up without vddl and the dropout (now the vddl_start and vddl benches), and the crossings were not run on this tree. On the tree before the core's redraw as identical instances the gain bench was run at all six crossings and the settling, enable and copier benches at four of them (`signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING`, one run each):
 
