@@ -4,10 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100
 SEED300 ?= 7
 SEED100 ?= 11
+COMPARE_OUT ?= build/compare
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tt test pytest signoff pending mismatch300 settling_mismatch100 layout layout-png logic-bench flow logic-spice frames
+.PHONY: all tt test pytest signoff pending mismatch300 settling_mismatch100 compare layout layout-png logic-bench flow logic-spice frames
 
 all: tt
 
@@ -60,6 +61,11 @@ mismatch300: layout
 # the settling case over 100 samples at tt with a seed other than CI's, recorded in the README
 settling_mismatch100: layout
 	signoff sim signoff/jura_probe.toml settling --corner tt --samples 100 --seed $(SEED100)
+
+# the core against a plain cascode of the same units at ss_cold and ff_hot, written to the datasheet
+compare: layout
+	signoff sim signoff/drccm_core.toml cascode_compare --corner ss_cold -j 1 --out $(COMPARE_OUT)/ss_cold
+	signoff sim signoff/drccm_core.toml cascode_compare --corner ff_hot -j 1 --out $(COMPARE_OUT)/ff_hot
 
 # each block's shortest bench once at the crossings outside the locked corners, written to doc/crossings.rst
 .PHONY: crossings

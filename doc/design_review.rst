@@ -174,9 +174,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 22
      - The core alone against a plain cascode mirror of the same N1, N2 and N4 units, ideal input, output 1.7 to 2.7 V: the plain cascode needs 2.64 V at its input at ss_cold and 50 uA against 1.26 V, and is 40 to 60 times less flat at 50 uA, yet its systematic gain error is smaller (0.0003% against 0.006 to 0.02%). The DRCCM's advantage on these units is compliance, not gain error.
      - low
-     - None to the design. The datasheet is to show the comparison from a bench of our own, because it is the product's reason to exist.
-     - A comparison bench of the core against a plain cascode.
-     - Open: the comparison bench comes with the voltage-sense channel.
+     - None to the design. The datasheet shows the comparison from our own testbench, because it is the product's reason to exist.
+     - ``make compare``: ``bench/cascode_compare.sp`` through ``signoff sim signoff/drccm_core.toml cascode_compare`` at ss_cold and ff_hot, on the extracted core. The bench sits in the core's configuration with no row, so CI does not run it.
+     - The plain cascode needs 2.65 V at its input at ss_cold and 50 uA against the DRCCM's 1.27 V (2.36 V against 1.20 V at ff_hot). Over out 1.7 to 2.8 V at 50 uA its current moves by 0.0015 to 0.0029%, 37 to 61 times the DRCCM's, and about three times at 200 nA. Its gain error at 50 uA is 0.0003 to 0.0006% against the DRCCM's 0.009 to 0.028%. At the default solver tolerance the extracted core took DC points up to 3.3% off their neighbours, so the bench solves tighter and sweeps each current both ways. Done.
    * - 23
      - The README had the results table but no block diagram.
      - low

@@ -107,6 +107,7 @@ The three misses come from the larger copier, which is not settled at the end of
     make test                  # pytest, then signoff run on every configuration in signoff/
     make mismatch300           # the 300-sample mismatch run, outside CI
     make settling_mismatch100  # the settling case over 100 samples at tt, seed 11, outside CI
+    make compare               # the core against a plain cascode at ss_cold and ff_hot, outside CI
     make crossings             # each block's shortest bench at the crossings, rewrites doc/crossings.rst
     make layout                # draws the DRCCM core into build/gds
     make logic-bench           # the controller's testbench and reset test in Icarus
