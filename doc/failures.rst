@@ -140,3 +140,7 @@ With these, CI took 35.9 minutes on a clean clone of db44d60: 28 minutes for the
 5. The model bench's transistor decks run one DC sweep a temperature, the pad inside and the input current outside (channel 0's reference is a piecewise-linear current of a stepped control voltage, exact at each step), instead of one sweep a current, and fit on three temperatures (-40, 70 and 125 C) and compare on two (27 and 100 C) instead of four and four, all five at once. The model bench took 1.9 minutes at ff_hot with the extraction (``signoff sim signoff/jura_probe.toml model --corner ff_hot``) against about 6 before, with model_agreement 0.032% and the stretch row 0.066% (0.034% and 0.068% before); model100 took 0.5 minutes after the extraction at ff_hot, model_agreement100 0.013%.
 6. The gain and gain100 benches read the twelve (ten) currents at the pad window's two ends and its centre, and the 200 nA and 50 uA sweeps in steps of 0.25 V, instead of steps of 0.1 V and 0.05 V. The decks of 7e7058e, with every sweep written out, were run once at the four corners on the extracted core (``signoff sim`` of both benches with a ``wrdata`` after each sweep): in all 184 sweeps the gain rises monotonically with the pad voltage, so the window's ends hold every minimum and maximum, and the new grid gives the same gain_min, gain_max, gain_200n_min and gain_200n_max and gain100_min and gain100_max to the printed digits. The gain bench at ss_cold took 4.1 minutes with the extraction against 13.3 in CI, with the same figures.
 7. The vddl bench's two cases, which shared one transient of the whole circuit twice over, are two benches: vddl_start (the power-up without vddl, which also runs over the 30 mismatch samples) and vddl (the dropout, at the corners only). At tt both read as before (en_h 6.95 uV, dropout 13.47 nA).
+
+False DC points in the comparison bench
+---------------------------------------
+The plain-cascode comparison (``make compare``) first ran at ngspice's default tolerances, where the extracted core gave DC points that passed every length and measure check but were wrong: at ss_cold and 50 uA one point lay 3.3% off its neighbours, and at ff_hot and 200 nA the whole sweep scattered by about 0.7%. Its figures are a few parts per million, so the deck now solves the 50 uA sweeps at a reltol of 1e-8 and the 200 nA sweeps at 1e-6, sweeps each current down and then up, and prints nothing for a mirror whose two sweeps disagree by more than 1e-7 of the current (2e-6 at 200 nA). The gain benches keep the default tolerances: their 184 sweeps on the full 0.1 V grid at the four corners (written out once, as in the CI time section) were each monotonic in the pad voltage, with no point off its neighbours, and their rows sit far from their limits.
