@@ -143,4 +143,4 @@ With these, CI took 35.9 minutes on a clean clone of db44d60: 28 minutes for the
 
 False DC points in the comparison bench
 ---------------------------------------
-The plain-cascode comparison (``make compare``) first ran at ngspice's default tolerances, where the extracted core gave DC points that passed every length and measure check but were wrong: at ss_cold and 50 uA one point lay 3.3% off its neighbours, and at ff_hot and 200 nA the whole sweep scattered by about 0.7%. Its figures are a few parts per million, so the deck now solves the 50 uA sweeps at a reltol of 1e-8 and the 200 nA sweeps at 1e-6, sweeps each current down and then up, and prints nothing for a mirror whose two sweeps disagree by more than 1e-7 of the current (2e-6 at 200 nA). The gain benches keep the default tolerances: their 184 sweeps on the full 0.1 V grid at the four corners (written out once, as in the CI time section) were each monotonic in the pad voltage, with no point off its neighbours, and their rows sit far from their limits.
+The plain-cascode comparison (``make compare``) first ran at ngspice's default tolerances, where the extracted core gave DC points that passed every length and measure check but were wrong: at ss_cold and 50 uA one point lay 3.3% off its neighbours, and at ff_hot and 200 nA the whole sweep scattered by about 0.7%. Its figures are a few parts per million, so the deck now solves the 50 uA sweeps at a reltol of 1e-8 and the 200 nA sweeps at 1e-6, sweeps each current down and then up, and prints nothing for a mirror whose two sweeps disagree by more than 1e-7 of the current (2e-6 at 200 nA). The gain benches keep the default tolerances: their 184 sweeps on the full 0.1 V grid at the four corners (written out once, as in the CI time section) were each monotonic in the pad voltage, and their rows sit far from their limits.
