@@ -19,12 +19,20 @@ vref vsen 0 0.2
 ven en_in 0 pwl(0 {vddl} 10u {vddl} 10.002u 0 30u 0 30.002u {vddl})
 vvsense vsense_in 0 pwl(0 0 10u 0 10.002u {vddl} 30u {vddl} 30.002u 0)
 vpre pre_in 0 0
+
+* The gate's closing dumps its inner node into vsen through about 5 kohm in well under a nanosecond.
+* These isolated sources put a time point every 0.1 ns through the first 60 ns after each frame's
+* edges, so the spike is resolved without a short step over the whole run.
+vtick_voltage tick_voltage 0 pulse(0 1m 10u 0.1n 0.1n 0.1n 0.4n 150)
+rtick_voltage tick_voltage 0 1meg
+vtick_current tick_current 0 pulse(0 1m 30u 0.1n 0.1n 0.1n 0.4n 150)
+rtick_current tick_current 0 1meg
 vsel0 sel0_in 0 {vddl}
 
 .control
 set num_threads=1
 save i(vref) i(vforce) v(xbench.xdut.switch_on) v(xbench.xdut.xsense.gate_n)
-tran 1n 50u
+tran 20n 50u
 
 * A failed measure keeps the value it had, so every result starts from a value that cannot pass.
 let into = abs(i(vref))
