@@ -160,7 +160,7 @@ Note that the DRCCM's flatness at 50 uA is near what the solver can resolve. At 
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit db44d60, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core and SIGNOFF OPEN for the port, with ``line_tau_200n`` pending; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 3c70d3e, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core and SIGNOFF OPEN for the port, with ``line_tau_200n`` pending; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, inp
 Open rows
 ---------
 
-Every locked row is met. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is met at every corner, at most 0.068% at ff_hot. At 50 nA the low range does better than the stretch row asks of the gain-10 path: its gain reads 99.55 at ff_hot and at least 99.90 elsewhere, and the pad current is 5 uA rather than 500 nA, so a tester's error counts a tenth as much.
+Every locked row is met. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is met at every corner, at most 0.070% at ff_hot. At 50 nA the low range does better than the stretch row asks of the gain-10 path: its gain reads 99.55 at ff_hot and at least 99.90 elsewhere, and the pad current is 5 uA rather than 500 nA, so a tester's error counts a tenth as much.
 
 One row of our own is missed. ``line_tau_200n``, the joined line's time constant at 200 nA, reads 9.18 us at ff_hot against the 9 us bound that the design review set for settling, because the core drawn as 121 identical instances carries about 1 pF more wiring on g2. The settling rows it stands for are met (8.0 to 8.2 us). The row stands in ``signoff/pending`` with its three attempts in the design failures.
 

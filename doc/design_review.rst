@@ -152,13 +152,13 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - Twelve currents from 1 uA to 50 uA, about 1.43 times apart, at the same pad steps, plus 200 nA, each with busy and quiet neighbours.
      - CI's time on a clean clone, written in the README.
-     - The gain bench took about 4.3 minutes a corner and CI 22.9 minutes before the core was redrawn. With the redrawn core (121 devices) and the low range's benches CI took 35.9 minutes on a clean clone (``.ci/run`` on commit db44d60), with KLU, the core bench on a log grid and both configurations side by side. Open: over 30 minutes.
+     - The gain bench took about 4.3 minutes a corner and CI 22.9 minutes before the core was redrawn. With the redrawn core (121 devices) and the low range's benches CI took 35.9 minutes on a clean clone (``.ci/run`` on commit db44d60). With the model bench one sweep a temperature, the gain benches at the window's ends and centre and the vddl bench split (see the design failures), and with the voltage-sense channel's benches added, it took 24.9 minutes (``.ci/run`` on commit 3c70d3e). Fixed.
    * - 19
      - (later work) The shifters rise in about 2 ns and fall in 10 to 20 ns, so a voltage frame would close the voltage-sense gate before the pad switch opens, and the reverse on the way back.
      - low
      - An interlock after the shifters: the gate's enable is vsense_h, en_h reaches the pad switch gated by vsense_hb, and the tester reads at 0 A before a voltage frame.
      - A mode-change bench printing the current into vsen through both changes.
-     - Open: the voltage-sense channel is not built yet.
+     - The mode-change bench (``vsense_mode``) reads a peak of 0.13 to 0.24 mA into vsen over the four corners (limit 0.3 mA), from the gate's inner node discharging into vsen as it closes, and the largest voltage at which both gates are on together is 0.024 V at tt. The key-frame bench's voltage frame reads 0.26 mV of error at tt. Fixed.
    * - 20
      - (later work) A one-finger N1a cannot share drain strips inside a ten-finger unit, so it would differ from the N2 fingers.
      - low
@@ -200,6 +200,6 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - high
      - The gain is set by a count of identical instances: N1a one, N1b nine, N2 a hundred, N5 and N3 three each, all W 7.6 um, L 14 um, nf 2. The extraction splits every finger into a device of W 3.8 um, so the extracted ratio is also a count of equal devices.
      - Project rows ``gain100_min`` and ``gain100_max`` at the four corners on the extracted core, ``gain100_mismatch`` and ``gain100_calibrated`` (30 samples at tt), and the core's LVS.
-     - The low range's gain reads 99.55 to 99.997 at the four corners with the extracted core, against the trial's 103.75 at fs_cold_hv. Over 30 samples at tt its sigma over mean is 0.98% at 500 nA, and the 50 nA read after the range ratio at 200 nA has a sigma of 0.65% (limit 0.7%). Fixed.
+     - The low range's gain reads 99.55 to 99.997 at the four corners with the extracted core, against the trial's 103.75 at fs_cold_hv. Over 30 samples at tt its sigma over mean is 1.15% at 500 nA, and the 50 nA read after the range ratio at 200 nA has a sigma of 0.60% (limit 0.7%), in the CI run of 3c70d3e. Fixed.
 
 Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel).

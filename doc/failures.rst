@@ -140,6 +140,10 @@ With these, CI took 35.9 minutes on a clean clone of db44d60: 28 minutes for the
 5. The model bench's transistor decks run one DC sweep a temperature, the pad inside and the input current outside (channel 0's reference is a piecewise-linear current of a stepped control voltage, exact at each step), instead of one sweep a current, and fit on three temperatures (-40, 70 and 125 C) and compare on two (27 and 100 C) instead of four and four, all five at once. The model bench took 1.9 minutes at ff_hot with the extraction (``signoff sim signoff/jura_probe.toml model --corner ff_hot``) against about 6 before, with model_agreement 0.032% and the stretch row 0.066% (0.034% and 0.068% before); model100 took 0.5 minutes after the extraction at ff_hot, model_agreement100 0.013%.
 6. The gain and gain100 benches read the twelve (ten) currents at the pad window's two ends and its centre, and the 200 nA and 50 uA sweeps in steps of 0.25 V, instead of steps of 0.1 V and 0.05 V. The decks of 7e7058e, with every sweep written out, were run once at the four corners on the extracted core (``signoff sim`` of both benches with a ``wrdata`` after each sweep): in all 184 sweeps the gain rises monotonically with the pad voltage, so the window's ends hold every minimum and maximum, and the new grid gives the same gain_min, gain_max, gain_200n_min and gain_200n_max and gain100_min and gain100_max to the printed digits. The gain bench at ss_cold took 4.1 minutes with the extraction against 13.3 in CI, with the same figures.
 7. The vddl bench's two cases, which shared one transient of the whole circuit twice over, are two benches: vddl_start (the power-up without vddl, which also runs over the 30 mismatch samples) and vddl (the dropout, at the corners only). At tt both read as before (en_h 6.95 uV, dropout 13.47 nA).
+8. The voltage-sense channel's mode-change bench first ran its 50 us transient with a print step of 1 ns, which ngspice also takes as the largest time step, and cost 340 s a corner in CI. It now runs with a 20 ns step and isolated pulse sources that put a time point every 0.1 ns through the 60 ns after each frame's edges, where the gate's closing dumps its inner node into vsen in well under a nanosecond: 0.169 mA at tt, the same to three digits with points every 0.05 ns, against 0.142 mA at a 1 ns step and 0.119 mA at 2 ns (``signoff sim signoff/jura_probe.toml vsense_mode --corner tt --schematic``).
+9. The strike's row is listed first among our own rows, since its ff_hot run (about 5 minutes) had started last.
+
+With these and the voltage-sense channel's benches, CI took 29.9 minutes on a clean clone of fe16343 (before items 8 and 9) and 24.9 minutes on a clean clone of 3c70d3e (21.4 minutes for the port's rows and 3.4 for its planted faults).
 
 False DC points in the comparison bench
 ---------------------------------------

@@ -16,51 +16,56 @@ iin0..3 (sourced) --------------------------------------> steering_mux -nin-> pr
 
 ## Results
 
-Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit db44d60, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core, SIGNOFF OPEN for the port with `line_tau_200n` pending, 35.9 minutes for the whole of CI on this 8-core machine, with an empty HOME, over the 30 minutes aimed at). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
+Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit 3c70d3e, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core, SIGNOFF OPEN for the port with `line_tau_200n` pending, 24.9 minutes for the whole of CI on this 8-core machine, with an empty HOME). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
 
 <!-- rows written by doc/datasheet_table.py -->
 | row | limit | tt | ss_cold | fs_cold_hv | ff_hot | from | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | function_tt | at most 1.5 % | 0.022173 |  |  |  | transistors, extracted core | met |
-| function | at most 1.5 % | 0.022173 | 0.029464 | 0.019374 | 0.032758 | transistors, extracted core | met |
+| function | at most 1.5 % | 0.022173 | 0.029464 | 0.019275 | 0.032957 | transistors, extracted core | met |
 | gain_min | at least 9.85 | 9.9993 | 9.997 | 9.999 | 10.001 | transistors, extracted core | met |
 | gain_max | at most 10.15 | 10.002 | 10 | 10.002 | 10.003 | transistors, extracted core | met |
 | gain_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 10.003 | transistors, extracted core | met |
 | gain_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 10.004 | transistors, extracted core | met |
-| pad_flatness | at most 0.5 % | 3.1075e-05 | 1.4153e-05 | 2.4698e-05 | 4.6062e-05 | transistors, extracted core | met |
-| gain_mismatch | at most 0.005 | 0.0038165 |  |  |  | transistors, extracted core | met |
-| pad_leakage | at most 20 nA |  |  |  | 8.213 | transistors, extracted core | met |
-| settling | at most 20 us | 8.035 | 8.077 | 8.028 | 8.043 | transistors, extracted core | met |
+| pad_flatness | at most 0.5 % | 3.1461e-05 | 1.4507e-05 | 2.5078e-05 | 4.6416e-05 | transistors, extracted core | met |
+| gain_mismatch | at most 0.005 | 0.0031567 |  |  |  | transistors, extracted core | met |
+| pad_leakage | at most 20 nA |  |  |  | 8.2417 | transistors, extracted core | met |
+| settling | at most 20 us | 8.034 | 8.082 | 8.027 | 8.049 | transistors, extracted core | met |
 | loop_pm_200n | at least 55 deg | 64.43 | 63.41 | 61.13 | 68.56 | transistors, extracted core | met |
 | loop_pm_50u | at least 55 deg | 67.31 | 70.52 | 66.67 | 68.13 | transistors, extracted core | met |
-| startup | at most 100 us | 36.02 | 35.19 | 38.84 | 33.32 | transistors, extracted core | met |
-| supply_current | at most 120 uA | 71.856 |  |  |  | transistors, extracted core | met |
-| model_agreement | at most 0.3 % | 0.03397 | 0.02708 | 0.03237 | 0.02492 | model | met |
-| model_stretch | at most 0.5 % | 0.0308 | 0.03294 | 0.03094 | 0.0677 | model | met (stretch, gates nothing) |
+| startup | at most 100 us | 36.02 | 35.19 | 38.81 | 33.32 | transistors, extracted core | met |
+| supply_current | at most 120 uA | 71.974 |  |  |  | transistors, extracted core | met |
+| model_agreement | at most 0.3 % | 0.03035 | 0.02685 | 0.02833 | 0.03217 | model | met |
+| model_stretch | at most 0.5 % | 0.03294 | 0.03474 | 0.0313 | 0.07014 | model | met (stretch, gates nothing) |
 | logic_bench | at most 0 | 0 |  |  |  | RTL and gates | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL and gates | met |
 | flow_violations | at most 0 | 0 |  |  |  | routed layout | met |
-| flow_setup_slack | at least 0 ns | 8.0793 |  |  |  | routed layout | met |
-| flow_hold_slack | at least 0 ns | 0.1908 |  |  |  | routed layout | met |
+| flow_setup_slack | at least 0 ns | 8.0741 |  |  |  | routed layout | met |
+| flow_hold_slack | at least 0 ns | 0.1855 |  |  |  | routed layout | met |
+| esd_strike | at most 10 V | 5.9473 | 6.0845 | 5.955 | 5.9832 | transistors, extracted core | met |
 | gain100_min | at least 98 | 99.935 | 99.895 | 99.918 | 99.551 | transistors, extracted core | met |
 | gain100_max | at most 102 | 99.997 | 99.972 | 99.99 | 99.977 | transistors, extracted core | met |
-| input_loss100 | at most 0.4 nA | 0.026604 | 0.036157 | 0.028302 | 0.20405 | transistors, extracted core | met |
-| gain100_mismatch | at most 0.02 | 0.009791 |  |  |  | transistors, extracted core | met |
-| gain100_calibrated | at most 0.7 % | 0.65344 |  |  |  | transistors, extracted core | met |
+| input_loss100 | at most 0.4 nA | 0.0266 | 0.036174 | 0.028293 | 0.20386 | transistors, extracted core | met |
+| gain100_mismatch | at most 0.02 | 0.011533 |  |  |  | transistors, extracted core | met |
+| gain100_calibrated | at most 0.7 % | 0.60298 |  |  |  | transistors, extracted core | met |
 | settling100 | at most 100 us | 30.03 | 30.05 | 30.02 | 30.04 | transistors, extracted core | met |
 | mux_pin_step100 | at most 500 mV | 63.8 | 50.918 | 75.256 | 83.637 | transistors, extracted core | met |
-| model_agreement100 | at most 0.3 % | 0.01741 | 0.03752 | 0.02622 | 0.01301 | transistors, extracted core | met |
+| model_agreement100 | at most 0.3 % | 0.01751 | 0.03751 | 0.02633 | 0.013 | transistors, extracted core | met |
+| vsense_error | at most 1 mV | 0.3731 | 0.22593 | 0.42095 | 0.56192 | transistors, extracted core | met |
+| vsense_isolation | at most 1 nA |  |  |  | 0.14744 | transistors, extracted core | met |
+| vsense_misuse | at most 0.3 mA | 0.18431 | 0.097318 | 0.18829 | 0.21639 | transistors, extracted core | met |
+| vsense_mode_change | at most 0.3 mA | 0.16924 | 0.13029 | 0.23794 | 0.14015 | transistors, extracted core | met |
 | gain_5u | 9.85 to 10.15 | 10.001 | 9.9992 | 10.001 | 10.002 | transistors, extracted core | met |
 | gain_quiet_min | at least 9.85 | 9.9993 | 9.997 | 9.999 | 10.001 | transistors, extracted core | met |
 | gain_quiet_max | at most 10.15 | 10.002 | 10 | 10.002 | 10.003 | transistors, extracted core | met |
 | gain_quiet_200n_min | at least 9.8 | 10.005 | 10.002 | 10.004 | 10.003 | transistors, extracted core | met |
 | gain_quiet_200n_max | at most 10.2 | 10.005 | 10.002 | 10.004 | 10.004 | transistors, extracted core | met |
-| input_loss | at most 0.4 nA | 0.077319 | 0.061169 | 0.063765 | 0.030138 | transistors, extracted core | met |
-| enable_settling | at most 20 us | 8.031 | 8.148 | 8.029 | 8.062 | transistors, extracted core | met |
-| pad_recovery | at most 20 us | 7.128 | 12.4 | 9.546 | 16.6 | transistors, extracted core | met |
-| en_h_without_vddl | at most 0.5 V | 6.9499e-06 | 2.0474e-05 | 3.3538e-05 | 4.7524e-05 | transistors, extracted core | met |
-| en_h_without_vddl_mismatch | at most 0.5 V | 8.243e-06 |  |  |  | transistors, extracted core | met |
-| vddl_dropout | at most 20 nA | 13.465 | 13.773 | 9.523 | 7.2184 | transistors, extracted core | met |
+| input_loss | at most 0.4 nA | 0.077275 | 0.06133 | 0.063675 | 0.028302 | transistors, extracted core | met |
+| enable_settling | at most 20 us | 8.031 | 7.986 | 8.027 | 8.053 | transistors, extracted core | met |
+| pad_recovery | at most 20 us | 7.129 | 12.4 | 9.547 | 16.6 | transistors, extracted core | met |
+| en_h_without_vddl | at most 0.5 V | 2.2235e-05 | 1.7292e-05 | 1.7557e-05 | 3.1297e-05 | transistors, extracted core | met |
+| en_h_without_vddl_mismatch | at most 0.5 V | 2.234e-05 |  |  |  | transistors, extracted core | met |
+| vddl_dropout | at most 20 nA | 13.483 | 13.746 | 9.7949 | 7.2547 | transistors, extracted core | met |
 | mux_pin_step | at most 500 mV | 213.19 | 330.53 | 215.37 | 191.65 | transistors, extracted core | met |
 | mux_drop | at most 50 mV | 17.575 | 44.372 | 13.786 | 20.772 | transistors, extracted core | met |
 | n1_gm_over_id_5u | at most 19 1/V | 12.055 | 14.371 | 15.022 | 9.4637 | transistors, extracted core | met |
@@ -71,16 +76,17 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | copier_pm_200n | at least 55 deg | 72.34 | 71.88 | 71.02 | 74.59 | transistors, extracted core | met |
 | copier_pm_50u | at least 55 deg | 78.83 | 82.83 | 78.77 | 78.77 | transistors, extracted core | met |
 | copier_pm_idle | at least 55 deg | 61.39 | 64.53 | 62.58 | 59.35 | transistors, extracted core | met |
-| settling_mismatch | at most 20 us | 13.56 |  |  |  | transistors, extracted core | met |
-| pad_recovery_recommit | at most 20 us | 9.032 | 12.39 | 13.14 | 9.071 | transistors, extracted core | met |
-| esd_strike | at most 10 V | 5.9646 | 6.1595 | 6.032 | 6.0046 | transistors, extracted core | met |
-| core_gain | at most 1.5 % | 0.018224 | 0.028354 | 0.016695 | 0.053013 | drawn core alone | met |
+| settling_mismatch | at most 20 us | 15.64 |  |  |  | transistors, extracted core | met |
+| pad_recovery_recommit | at most 20 us | 9.032 | 12.39 | 13.14 | 9.088 | transistors, extracted core | met |
+| core_gain | at most 1.5 % | 0.018224 | 0.028354 | 0.016696 | 0.053013 | drawn core alone | met |
 | core_gain100 | at most 2 % | 0.065328 | 0.099343 | 0.081896 | 0.2692 | drawn core alone | met |
 <!-- end of rows -->
 
 The gain bench reads channel 0 twice, with the other three channels at 50 uA and with them quiet (0 A), and the two cases agree to 0.00001 nA of input loss. The stretch row (gain within 0.5% from 50 nA to 70 uA, by the model) is met at every corner. The strike figure is an estimate, because the kit's diode, resistor and MOS cards are not rated for a strike.
 
-The low range (range pin high) reads 50 nA to 5 uA at a gain of 100. Every mirror device is the same two-finger instance of W 7.6 um, L 14 um, so the gain is a count: N1a alone carries the input, and N1b's nine instances have their gates pulled to vss. Its rows are met at every corner (gain 99.55 to 99.997, input loss at most 0.204 nA at ff_hot, settling from a 5 uA to a 50 nA channel 30.0 us with the 30 us pre window, model agreement at most 0.038%). N1a is a single instance, so the low range's gain spreads by 0.98% (sigma over mean at 500 nA, 30 samples), and the datasheet's procedure divides the range ratio out at 200 nA, which leaves a sigma of 0.65% at 50 nA against the 0.7% allowed. The same 30-sample run read 0.50% on the core as first drawn, with wider gate bars, so the calibrated figure sits close to its limit and moves from draw to draw.
+The low range (range pin high) reads 50 nA to 5 uA at a gain of 100. Every mirror device is the same two-finger instance of W 7.6 um, L 14 um, so the gain is a count: N1a alone carries the input, and N1b's nine instances have their gates pulled to vss. Its rows are met at every corner (gain 99.55 to 99.997, input loss at most 0.204 nA at ff_hot, settling from a 5 uA to a 50 nA channel 30.0 us with the 30 us pre window, model agreement at most 0.038%). N1a is a single instance, so the low range's gain spreads by 1.15% (sigma over mean at 500 nA, 30 samples), and the datasheet's procedure divides the range ratio out at 200 nA, which leaves a sigma of 0.60% at 50 nA against the 0.7% allowed. The same 30-sample run read 0.65% on the commit before the voltage-sense path was added, whose devices shift the draw, and 0.50% on the core as first drawn, so the calibrated figure sits close to its limit and moves from draw to draw.
+
+The voltage-sense channel (vsense pin high, en low) connects vsen to the pad's inner node through about 24 kohm of res_high_po and a transmission gate, for a tester that reads the pad as a voltmeter at 0 A. The gate and the pad switch are interlocked after the shifters, so that neither closes before the other has opened. Its rows are met at every corner: read error at most 0.56 mV with vsen behind 50 kohm and a 1 Gohm meter, at most 0.15 nA into vsen at ff_hot in current mode or with the port off, at most 0.22 mA into vsen with the pad forced to 0 V or vdd in voltage mode, and a peak of at most 0.24 mA into vsen through a change of mode with the pad still forced at 2.3 V. The strike peaks at 6.1 V with vsen on the path, and the pad leaks 8.24 nA at ff_hot. `make compare` runs the core beside a plain cascode of the same units, whose results are in the datasheet.
 
 A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.315% on the redrawn, extracted core. `make settling_mismatch100` (the settling case over 100 samples at tt, seed 11) took 8.0 to 16.5 us on the redrawn, extracted core, with a join-error sigma of 0.317 mV (0.374 mV on the core before it); that run was made on the circuit of commit 502c8bf, before the voltage-sense path was added. CI's 30 samples now read 8.0 to 13.6 us.
 
