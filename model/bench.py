@@ -27,7 +27,6 @@ WINDOW = (1.8, 2.8)
 AGREEMENT = (200e-9, 50e-6)
 STRETCH = (50e-9, 70e-6)
 KELVIN = 273.15
-DECKS_AT_ONCE = 5
 
 # The low range's gain is flat within 0.01% over the pad window and falls 0.03% at 5 uA and 1.3 V,
 # so a pad step of 0.1 V and five temperatures carry the fit and the comparison. The sweep stops at
@@ -71,7 +70,7 @@ def transistor_runs(folder: Path, header: str, netlist: str, grid: Grid = HIGH_G
         stem = f"path_{temp:+.0f}C"
         run_deck(path_deck(header, netlist, temp, currents, grid.pads, stem, low_range), folder, stem)
 
-    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
         list(pool.map(run, temps))
 
     rows = []

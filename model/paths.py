@@ -79,8 +79,7 @@ def read_sweeps(path: Path, pads, count: int) -> tuple[np.ndarray, np.ndarray]:
     if table.shape != (count * len(pads), 3):
         raise ValueError(f"{path}: expected {count * len(pads)} rows of 3 columns, read {table.shape}")
     blocks = table.reshape(count, len(pads), 3)
-    if not np.allclose(blocks[:, :, 0], np.broadcast_to(np.asarray(pads, dtype=float), (count, len(pads))),
-                       atol=1e-6):
+    if not np.allclose(blocks[:, :, 0], pads, atol=1e-6):
         raise ValueError(f"{path}: pad voltages differ from the sweep")
     return blocks[:, :, 1], blocks[:, :, 2]
 
