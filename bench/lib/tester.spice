@@ -2,11 +2,15 @@
 
 * Sourced input: a cascoded pfet mirror from its own supply. ref sinks the wanted current,
 * and the pin current is read by the caller through its own 0 V source.
+* The cascodes sit in their own wells, tied to their sources. With the wells on vsrc, the output
+* cascode's drain-to-well current at 4 to 5 V across it reached the pin, and the source gave 16 to
+* 23% more than its reference at the ss corners (232 nA for 200 nA at ss_cold). On its own source
+* that current comes out of the mirror's branch, and the pin gets the reference within 0.5%.
 .subckt input_source out ref vsrc
 xpa a a vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=12 as=24 pd=41.2 ps=82.4
-xpc ref ref a vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=12 as=24 pd=41.2 ps=82.4
+xpc ref ref a a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=12 as=24 pd=41.2 ps=82.4
 xpb b a vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=12 as=24 pd=41.2 ps=82.4
-xpd out ref b vsrc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=12 as=24 pd=41.2 ps=82.4
+xpd out ref b b sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=12 as=24 pd=41.2 ps=82.4
 cpin out 0 0.3p
 .ends input_source
 
