@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "fs_cold_hv", "ff_hot")
+CORNERS = ("tt", "ss_cold", "fs_cold_hv", "ff_hot", "ss_hot_lv")
 SOURCE = {
     "model": "model",
     "logic": "RTL and gates",

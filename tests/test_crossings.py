@@ -54,13 +54,14 @@ def test_empty_output_fails():
 
 
 def test_failed_run_is_written_down():
-    corners = [{"name": "ss_hot_lv", "process": "ss", "temp": 125, "vdd": 3.0, "params": {"vddl": 1.62},
-                "res": "high", "cap": "high"}]
+    corners = [{"name": "ff_hot_lv", "process": "ff", "temp": 125, "vdd": 3.0, "params": {"vddl": 1.62},
+                "res": "low", "cap": "low"}]
+    output = GAIN.replace("ss_hot_lv", "ff_hot_lv")
     runs = []
     for bench, _ in crossings.BENCHES:
-        run = crossings.Run(bench, "ss_hot_lv", crossings.command(bench, "ss_hot_lv"), seconds=12)
+        run = crossings.Run(bench, "ff_hot_lv", crossings.command(bench, "ff_hot_lv"), seconds=12)
         if bench == "gain":
-            run.figures, run.rows, run.source = crossings.parse_output(GAIN, "gain", "ss_hot_lv")
+            run.figures, run.rows, run.source = crossings.parse_output(output, "gain", "ff_hot_lv")
         else:
             run.error = "exit status 1, no figures printed"
             run.output = "ngspice: timestep too small\n"
@@ -70,6 +71,6 @@ def test_failed_run_is_written_down():
     text = crossings.render(corners, runs, rows, seconds=90, jobs=3, revision="commit 0000000")
     assert "9.7731 missed" in text
     assert "at least 9.8 (``gain_200n_min``)" in text
-    assert "``signoff sim signoff/crossings/crossings.toml loop --corner ss_hot_lv`` failed" in text
+    assert "``signoff sim signoff/crossings/crossings.toml loop --corner ff_hot_lv`` failed" in text
     assert "timestep too small" in text
     assert "make crossings" in text

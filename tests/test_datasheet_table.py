@@ -33,8 +33,8 @@ def test_worst_of_a_band_is_farthest_from_its_centre(values, expected):
 
 
 def test_cells_take_each_corner_and_judge_the_row():
-    texts, status = table.cells(UPPER, [("tt", 8.0), ("ff_hot", 19.0), ("ff_hot", 9.0)])
-    assert texts == ["8", "", "", "19"]
+    texts, status = table.cells(UPPER, [("tt", 8.0), ("ff_hot", 19.0), ("ff_hot", 9.0), ("ss_hot_lv", 12.0)])
+    assert texts == ["8", "", "", "19", "12"]
     assert status == "met"
     texts, status = table.cells(UPPER, [("tt sample 3", 21.0), ("tt sample 4", 8.0)])
     assert texts[0] == "21" and status == "missed"
