@@ -6,7 +6,8 @@ vsrc vsrc 0 5.5
 vpad pad 0 2.3
 
 * input through its real mux path, channel 0 selected
-xsource src ref vsrc input_source
+xsource source ref vsrc input_source
+vpin source src 0
 iref ref 0 200n
 xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 
@@ -66,5 +67,20 @@ let v_im = imag(v(cout))
 let i_re = real(i(vtian))
 let i_im = imag(i(vtian))
 wrdata tian_idle_2.txt v_re v_im i_re i_im
+
+* pin current at each stated current, idle and then with the window open
+op
+let iin_idle_na = 1e9 * i(vpin)
+let supply = v(vdd)
+alter vpre_h dc = $&supply
+alter vpreb_h dc = 0
+op
+let iin_200n_na = 1e9 * i(vpin)
+alter iref dc = 50u
+op
+let iin_50u_ua = 1e6 * i(vpin)
+echo "iin_idle_na = $&iin_idle_na"
+echo "iin_200n_na = $&iin_200n_na"
+echo "iin_50u_ua = $&iin_50u_ua"
 .endc
 .end

@@ -68,5 +68,13 @@ echo "pin3_v = $&pin3"
 echo "drop_50u_mv = $&drop_mv"
 echo "gain_err_pct = $&worst"
 echo "off_na = $&off_na"
+let iin0_ua = 1e6 * iin0
+let iin1_ua = 1e6 * iin1
+let iin2_ua = 1e6 * iin2
+let iin3_ua = 1e6 * iin3
+echo "iin0_ua = $&iin0_ua"
+echo "iin1_ua = $&iin1_ua"
+echo "iin2_ua = $&iin2_ua"
+echo "iin3_ua = $&iin3_ua"
 .endc
 .end

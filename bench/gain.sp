@@ -74,10 +74,14 @@ foreach quiet 0 1
   dc vpad 2.3 2.3 0.1
   let loss_200n = 1e9 * (i(v.xbench.vpin0) + i(vpad) / $gain_5u)
   set loss_200n = "$&loss_200n"
+  let iin_200n = 1e9 * i(v.xbench.vpin0)
+  set iin_200n = "$&iin_200n"
   alter iref0 dc = 50n
   dc vpad 2.3 2.3 0.1
   let loss_50n = 1e9 * (i(v.xbench.vpin0) + i(vpad) / $gain_5u)
   set loss_50n = "$&loss_50n"
+  let iin_50n = 1e9 * i(v.xbench.vpin0)
+  set iin_50n = "$&iin_50n"
   let runs = $runs + 3
   set runs = "$&runs"
 
@@ -88,6 +92,8 @@ foreach quiet 0 1
     echo "gain_200n_max = $high_200n"
     echo "input_loss_200n_busy_na = $loss_200n"
     echo "input_loss_50n_busy_na = $loss_50n"
+    echo "iin_200n_na = $iin_200n"
+    echo "iin_50n_na = $iin_50n"
     let loss_busy = max(abs($loss_200n), abs($loss_50n))
     set loss_busy = "$&loss_busy"
 

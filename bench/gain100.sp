@@ -61,6 +61,8 @@ foreach quiet 0 1
   dc vpad 2.3 2.3 0.1
   let loss_50n = 1e9 * (i(v.xbench.vpin0) + i(vpad) / $gain_5u)
   set loss_50n = "$&loss_50n"
+  let iin_50n = 1e9 * i(v.xbench.vpin0)
+  set iin_50n = "$&iin_50n"
   let runs = $runs + 2
   set runs = "$&runs"
 
@@ -68,6 +70,7 @@ foreach quiet 0 1
     echo "gain100_busy_min = $low"
     echo "gain100_busy_max = $high"
     echo "input_loss100_busy_na = $loss_50n"
+    echo "iin_50n_na = $iin_50n"
     set low_busy = "$low"
     set high_busy = "$high"
     set loss_busy = "$loss_50n"

@@ -6,18 +6,24 @@ JURA-PROBE pad leakage with the port off
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 0 vsen probe_bench
+xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 0 0 vsen probe_bench
 vvsen vsen 0 1.2
 vpad pad 0 0
 
 iref0 ref0 0 50u
+
+* channels 1 to 3 busy, the most current the parked paths could pass toward the pad
+iref1 ref1 0 50u
+iref2 ref2 0 50u
+iref3 ref3 0 50u
+
 ven en_in 0 0
 vpre pre_in 0 0
 vsel0 sel0_in 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(pad) i(vpad)
+save v(vdd) v(vddl) v(pad) i(vpad) i(v.xbench.vpin0)
 save @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[isub]
 save @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[igidl] @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[ibd]
 save @r.xbench.xdut.xesd.xup_a.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
@@ -53,6 +59,7 @@ let switch_na = 1e9 * abs(mean(worst * switch_i) / mean(worst))
 let diodes_na = 1e9 * abs(mean(worst * (upper_i - lower_i)) / mean(worst))
 let diodes_peak_na = 1e9 * vecmax(abs(upper_i - lower_i))
 let worst_v = mean(worst * v(pad)) / mean(worst)
+let iin_ua = 1e6 * mean(worst * i(v.xbench.vpin0)) / mean(worst)
 
 echo "none_na = $none_v"
 echo "one_na = $&one_na"
@@ -63,5 +70,6 @@ echo "switch_na = $&switch_na"
 echo "diodes_na = $&diodes_na"
 echo "diodes_peak_na = $&diodes_peak_na"
 echo "worst_pad_v = $&worst_v"
+echo "iin_ua = $&iin_ua"
 .endc
 .end

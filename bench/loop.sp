@@ -6,7 +6,8 @@ vsrc vsrc 0 5.5
 vpad pad 0 1.8
 
 * input through its real mux path, channel 0 selected
-xsource src ref vsrc input_source
+xsource source ref vsrc input_source
+vpin source src 0
 iref ref 0 200n
 xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 
@@ -46,5 +47,24 @@ foreach current 200n 50u
     wrdata tian_{$current}_{$pad}_2.txt v_re v_im i_re i_im
   end
 end
+
+* pin current at each stated current, pad at both ends of its window
+alter iref dc = 200n
+alter vpad dc = 1.8
+op
+let iin_200n_low_na = 1e9 * i(vpin)
+alter vpad dc = 2.8
+op
+let iin_200n_high_na = 1e9 * i(vpin)
+alter iref dc = 50u
+op
+let iin_50u_high_ua = 1e6 * i(vpin)
+alter vpad dc = 1.8
+op
+let iin_50u_low_ua = 1e6 * i(vpin)
+echo "iin_200n_low_na = $&iin_200n_low_na"
+echo "iin_200n_high_na = $&iin_200n_high_na"
+echo "iin_50u_low_ua = $&iin_50u_low_ua"
+echo "iin_50u_high_ua = $&iin_50u_high_ua"
 .endc
 .end

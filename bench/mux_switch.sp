@@ -8,10 +8,14 @@ vddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
 
 * sourced inputs
-xsrc0 iin0 ref0 vsrc input_source
-xsrc1 iin1 ref1 vsrc input_source
-xsrc2 iin2 ref2 vsrc input_source
-xsrc3 iin3 ref3 vsrc input_source
+xsrc0 source0 ref0 vsrc input_source
+xsrc1 source1 ref1 vsrc input_source
+xsrc2 source2 ref2 vsrc input_source
+xsrc3 source3 ref3 vsrc input_source
+vpin0 source0 iin0 0
+vpin1 source1 iin1 0
+vpin2 source2 iin2 0
+vpin3 source3 iin3 0
 iref0 ref0 0 dc 50u
 iref1 ref1 0 dc 200n
 iref2 ref2 0 dc 5u
@@ -40,7 +44,7 @@ vout out 0 2.3
 
 .control
 set num_threads=1
-save iin0 iin1 iin2 iin3 nin vdd
+save iin0 iin1 iin2 iin3 nin vdd i(vpin0) i(vpin1)
 
 * high range with channels at 50 uA and 200 nA, then the low range with 5 uA and 50 nA
 foreach range 0 1
@@ -60,6 +64,15 @@ foreach range 0 1
   let drop_v = -1
   let drop = v(iin0) - v(nin)
   meas tran drop_v avg drop from=4u to=4.9u
+
+  * pin currents of the two channels read, each settled before its switch
+  let iin0 = -1
+  let iin1 = -1
+  meas tran iin0 avg i(vpin0) from=4u to=4.9u
+  meas tran iin1 avg i(vpin1) from=24u to=24.9u
+  if iin0 = -1 | iin1 = -1
+    let failed = 1
+  end
   foreach event 1 2
     if $event = 1
       let t_on = 5u
@@ -101,10 +114,18 @@ foreach range 0 1
     let pin_step_mv = worst * 1000
     let drop_mv = drop_v * 1000
     if $range = 0
+      let iin0_ua = 1e6 * iin0
+      let iin1_na = 1e9 * iin1
       echo "pin_step_mv = $&pin_step_mv"
       echo "drop_mv = $&drop_mv"
+      echo "iin0_ua = $&iin0_ua"
+      echo "iin1_na = $&iin1_na"
     else
+      let iin0_ua = 1e6 * iin0
+      let iin1_na = 1e9 * iin1
       echo "pin_step100_mv = $&pin_step_mv"
+      echo "iin0_100_ua = $&iin0_ua"
+      echo "iin1_100_na = $&iin1_na"
     end
   else
     echo "mux_switch: a measure failed in range $range"

@@ -8,11 +8,17 @@ JURA-PROBE operating point of the gate line: gm of N1 and capacitance of nin and
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 0 vsen probe_bench
+xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 0 0 vsen probe_bench
 vvsen vsen 0 1.2
 vpad pad 0 2.3
 
 iref0 ref0 0 200n
+
+* channels 1 to 3 busy, as in use, where the chip's other bias currents keep running
+iref1 ref1 0 50u
+iref2 ref2 0 50u
+iref3 ref3 0 50u
+
 ven en_in 0 {vddl}
 vpre pre_in 0 0
 vsel0 sel0_in 0 {vddl}
@@ -29,6 +35,7 @@ let flat_limit = 0.02
 let gm1 = unset
 let gm5 = unset
 let ipin5 = unset
+let ipin1 = unset
 let join_closed = unset
 let join_open = unset
 let cline = unset
@@ -47,6 +54,7 @@ dc iref0 198n 202n 2n
 let ipin = i(v.xbench.vpin0)
 let vnin = v(xbench.xdut.nin)
 let gm1 = (ipin[2] - ipin[0]) / (vnin[2] - vnin[0])
+let ipin1 = ipin[1]
 let join_closed = v(xbench.xdut.xprecharge.join)[1] / v(vdd)[1]
 
 * Capacitance is taken from the imaginary part of the admittance. The real part holds gm1 and the
@@ -100,7 +108,7 @@ let ipin5 = ipin[1]
 * An if on a missing vector is false, so every check counts a pass and all must pass.
 let passed = 0
 let needed = 0
-foreach result gm1 gm5 ipin5 cline cline_check cnin cnin_check cg2 cg2_check
+foreach result gm1 gm5 ipin1 ipin5 cline cline_check cnin cnin_check cg2 cg2_check
   let needed = needed + 1
   if $result < unset
     let passed = passed + 1
@@ -151,6 +159,10 @@ if failed = 0
   echo "cg2_pf = $&cg2_pf"
   echo "cline_pf = $&cline_pf"
   echo "tau_200n_us = $&tau_200n_us"
+  let iin_na = 1e9 * ipin1
+  let iin_5u_ua = 1e6 * ipin5
+  echo "iin_na = $&iin_na"
+  echo "iin_5u_ua = $&iin_5u_ua"
 end
 .endc
 .end

@@ -16,10 +16,28 @@ rbody mid pad 1.5k
 
 * four chips, vdd left to the chip, vddl and pins at 0 V
 vvddl vddl 0 0
-xvss_pos vdd_vss_pos vddl 0 pad_vss_pos 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vss_pos probe_bench
-xvss_neg vdd_vss_neg vddl 0 pad_vss_neg 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vss_neg probe_bench
-xvdd_pos vdd_vdd_pos vddl 0 pad_vdd_pos 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vdd_pos probe_bench
-xvdd_neg vdd_vdd_neg vddl 0 pad_vdd_neg 0 0 0 0 0 0 0 0 0 0 0 0 vsen_vdd_neg probe_bench
+xvss_pos vdd_vss_pos vddl 0 pad_vss_pos ref0_vss_pos ref1_vss_pos ref2_vss_pos ref3_vss_pos 0 0 0 0 0 0 0 0 vsen_vss_pos probe_bench
+xvss_neg vdd_vss_neg vddl 0 pad_vss_neg ref0_vss_neg ref1_vss_neg ref2_vss_neg ref3_vss_neg 0 0 0 0 0 0 0 0 vsen_vss_neg probe_bench
+xvdd_pos vdd_vdd_pos vddl 0 pad_vdd_pos ref0_vdd_pos ref1_vdd_pos ref2_vdd_pos ref3_vdd_pos 0 0 0 0 0 0 0 0 vsen_vdd_pos probe_bench
+xvdd_neg vdd_vdd_neg vddl 0 pad_vdd_neg ref0_vdd_neg ref1_vdd_neg ref2_vdd_neg ref3_vdd_neg 0 0 0 0 0 0 0 0 vsen_vdd_neg probe_bench
+
+* reference sinks, 0 A with the chip and vsrc unpowered
+iref0_vss_pos ref0_vss_pos 0 0
+iref1_vss_pos ref1_vss_pos 0 0
+iref2_vss_pos ref2_vss_pos 0 0
+iref3_vss_pos ref3_vss_pos 0 0
+iref0_vss_neg ref0_vss_neg 0 0
+iref1_vss_neg ref1_vss_neg 0 0
+iref2_vss_neg ref2_vss_neg 0 0
+iref3_vss_neg ref3_vss_neg 0 0
+iref0_vdd_pos ref0_vdd_pos 0 0
+iref1_vdd_pos ref1_vdd_pos 0 0
+iref2_vdd_pos ref2_vdd_pos 0 0
+iref3_vdd_pos ref3_vdd_pos 0 0
+iref0_vdd_neg ref0_vdd_neg 0 0
+iref1_vdd_neg ref1_vdd_neg 0 0
+iref2_vdd_neg ref2_vdd_neg 0 0
+iref3_vdd_neg ref3_vdd_neg 0 0
 
 * vsen's source, unpowered, as its 50 kohm output resistance to vss
 rvsen_vss_pos vsen_vss_pos 0 50k

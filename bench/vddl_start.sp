@@ -12,15 +12,20 @@ JURA-PROBE held off at power-up while vddl is absent
 vvdd vdd 0 pwl(0 0 20u {vdd})
 vvddl vddl 0 0
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 vddl vddl vddl 0 0 0 0 0 vsen probe_bench
+xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 vddl vddl vddl 0 0 0 0 0 vsen probe_bench
 vvsen vsen 0 1.2
 xtester pad force pad_tester
 vforce force 0 2.3
 iref0 ref0 0 1u
 
+* channels 1 to 3 busy, the most current that could reach the pad while vddl is absent
+iref1 ref1 0 50u
+iref2 ref2 0 50u
+iref3 ref3 0 50u
+
 .control
 set num_threads=1
-save i(vforce) v(xbench.xdut.en_h)
+save i(vforce) v(xbench.xdut.en_h) i(v.xbench.vpin0)
 tran 20n 60u
 
 let ipad = abs(i(vforce))
@@ -28,13 +33,17 @@ let ipad = abs(i(vforce))
 * A failed measure keeps the value it had, so every result starts from a value that cannot pass.
 let en_h_max_v = -1
 let off = -1
+let iin = -1
 meas tran en_h_max_v max v(xbench.xdut.en_h) from=20u to=60u
 meas tran off max ipad from=50u to=60u
+meas tran iin avg i(v.xbench.vpin0) from=50u to=60u
 
-if en_h_max_v > -1 & off > -1
+if en_h_max_v > -1 & off > -1 & iin > -1
   let off_na = off * 1e9
   echo "en_h_max_v = $&en_h_max_v"
   echo "off_na = $&off_na"
+  let iin_ua = 1e6 * iin
+  echo "iin_ua = $&iin_ua"
 else
   echo "vddl_start: a measure failed"
 end

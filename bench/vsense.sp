@@ -6,8 +6,13 @@ JURA-PROBE voltage-sense channel: read error, misuse with the pad forced, and is
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vsrc vsrc 0 5.5
-xbench vdd vddl vsrc pad ref0 0 0 0 en_in pre_in sel0_in 0 0 0 0 vsense_in vsen probe_bench
+xbench vdd vddl vsrc pad ref0 ref1 ref2 ref3 en_in pre_in sel0_in 0 0 0 0 vsense_in vsen probe_bench
 iref0 ref0 0 50u
+
+* channels 1 to 3 busy, as in use, where the chip's other bias currents keep running
+iref1 ref1 0 50u
+iref2 ref2 0 50u
+iref3 ref3 0 50u
 
 * vsen, an internal voltage behind its source resistance
 vref ref_v 0 1.2
@@ -27,7 +32,7 @@ vvsense vsense_in 0 {vddl}
 
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(pad) v(ref_v) i(vref)
+save v(vdd) v(vddl) v(pad) v(ref_v) i(vref) i(v.xbench.vpin0)
 
 op
 let supply = v(vdd)
@@ -76,6 +81,7 @@ end
 alter vvsense dc = 0
 alter ven dc = $logic_v
 set isolation = 0
+set iin_ua = 0
 foreach off 0 1
   if $off = 1
     alter ven dc = 0
@@ -91,6 +97,10 @@ foreach off 0 1
       let points = $points + 3
       set points = "$&points"
     end
+    if $off = 0
+      let iin_here = 1e6 * i(v.xbench.vpin0)[1]
+      set iin_ua = "$&iin_here"
+    end
   end
 end
 
@@ -99,6 +109,7 @@ if $points = 19
   echo "error_mv = $error"
   echo "misuse_ma = $misuse"
   echo "isolation_na = $isolation"
+  echo "iin_ua = $iin_ua"
 else
   echo "vsense bench: only $points of 19 points ran"
 end
