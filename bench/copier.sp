@@ -69,18 +69,22 @@ let i_im = imag(i(vtian))
 wrdata tian_idle_2.txt v_re v_im i_re i_im
 
 * pin current at each stated current, idle and then with the window open
+* Every op opens a plot of its own, so each reading is kept in a shell variable.
 op
-let iin_idle_na = 1e9 * i(vpin)
+let iin_here = 1e9 * i(vpin)
+set iin_idle = "$&iin_here"
 let supply = v(vdd)
 alter vpre_h dc = $&supply
 alter vpreb_h dc = 0
 op
-let iin_200n_na = 1e9 * i(vpin)
+let iin_here = 1e9 * i(vpin)
+set iin_200n = "$&iin_here"
 alter iref dc = 50u
 op
-let iin_50u_ua = 1e6 * i(vpin)
-echo "iin_idle_na = $&iin_idle_na"
-echo "iin_200n_na = $&iin_200n_na"
-echo "iin_50u_ua = $&iin_50u_ua"
+let iin_here = 1e6 * i(vpin)
+set iin_50u = "$&iin_here"
+echo "iin_idle_na = $iin_idle"
+echo "iin_200n_na = $iin_200n"
+echo "iin_50u_ua = $iin_50u"
 .endc
 .end

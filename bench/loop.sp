@@ -49,22 +49,27 @@ foreach current 200n 50u
 end
 
 * pin current at each stated current, pad at both ends of its window
+* Every op opens a plot of its own, so each reading is kept in a shell variable.
 alter iref dc = 200n
 alter vpad dc = 1.8
 op
-let iin_200n_low_na = 1e9 * i(vpin)
+let iin_here = 1e9 * i(vpin)
+set iin_200n_low = "$&iin_here"
 alter vpad dc = 2.8
 op
-let iin_200n_high_na = 1e9 * i(vpin)
+let iin_here = 1e9 * i(vpin)
+set iin_200n_high = "$&iin_here"
 alter iref dc = 50u
 op
-let iin_50u_high_ua = 1e6 * i(vpin)
+let iin_here = 1e6 * i(vpin)
+set iin_50u_high = "$&iin_here"
 alter vpad dc = 1.8
 op
-let iin_50u_low_ua = 1e6 * i(vpin)
-echo "iin_200n_low_na = $&iin_200n_low_na"
-echo "iin_200n_high_na = $&iin_200n_high_na"
-echo "iin_50u_low_ua = $&iin_50u_low_ua"
-echo "iin_50u_high_ua = $&iin_50u_high_ua"
+let iin_here = 1e6 * i(vpin)
+set iin_50u_low = "$&iin_here"
+echo "iin_200n_low_na = $iin_200n_low"
+echo "iin_200n_high_na = $iin_200n_high"
+echo "iin_50u_low_ua = $iin_50u_low"
+echo "iin_50u_high_ua = $iin_50u_high"
 .endc
 .end

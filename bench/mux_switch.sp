@@ -66,11 +66,11 @@ foreach range 0 1
   meas tran drop_v avg drop from=4u to=4.9u
 
   * pin currents of the two channels read, each settled before its switch
-  let iin0 = -1
-  let iin1 = -1
-  meas tran iin0 avg i(vpin0) from=4u to=4.9u
-  meas tran iin1 avg i(vpin1) from=24u to=24.9u
-  if iin0 = -1 | iin1 = -1
+  let current0 = -1
+  let current1 = -1
+  meas tran current0 avg i(vpin0) from=4u to=4.9u
+  meas tran current1 avg i(vpin1) from=24u to=24.9u
+  if current0 = -1 | current1 = -1
     let failed = 1
   end
   foreach event 1 2
@@ -114,15 +114,15 @@ foreach range 0 1
     let pin_step_mv = worst * 1000
     let drop_mv = drop_v * 1000
     if $range = 0
-      let iin0_ua = 1e6 * iin0
-      let iin1_na = 1e9 * iin1
+      let iin0_ua = 1e6 * current0
+      let iin1_na = 1e9 * current1
       echo "pin_step_mv = $&pin_step_mv"
       echo "drop_mv = $&drop_mv"
       echo "iin0_ua = $&iin0_ua"
       echo "iin1_na = $&iin1_na"
     else
-      let iin0_ua = 1e6 * iin0
-      let iin1_na = 1e9 * iin1
+      let iin0_ua = 1e6 * current0
+      let iin1_na = 1e9 * current1
       echo "pin_step100_mv = $&pin_step_mv"
       echo "iin0_100_ua = $&iin0_ua"
       echo "iin1_100_na = $&iin1_na"

@@ -44,7 +44,7 @@ set runs = 0
 set peak_worst = -1
 set steady_worst = -1
 set overlap_worst = -1
-set iin_worst = 0
+set iin_worst = 50
 foreach level 1.8 2.8
   alter vforce dc = $level
   tran 20n 50u
