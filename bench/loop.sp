@@ -6,7 +6,8 @@ vsrc vsrc 0 5.5
 vpad pad 0 1.8
 
 * input through its real mux path, channel 0 selected
-xsource src ref vsrc input_source
+xsource source ref vsrc input_source
+vpin source src 0
 iref ref 0 200n
 xmux src 0 0 0 nin cout vdd 0 0 0 0 vdd vdd vdd vdd vdd 0 steering_mux
 
@@ -46,5 +47,29 @@ foreach current 200n 50u
     wrdata tian_{$current}_{$pad}_2.txt v_re v_im i_re i_im
   end
 end
+
+* pin current at each stated current, pad at both ends of its window
+* Every op opens a plot of its own, so each reading is kept in a shell variable.
+alter iref dc = 200n
+alter vpad dc = 1.8
+op
+let iin_here = 1e9 * i(vpin)
+set iin_200n_low = "$&iin_here"
+alter vpad dc = 2.8
+op
+let iin_here = 1e9 * i(vpin)
+set iin_200n_high = "$&iin_here"
+alter iref dc = 50u
+op
+let iin_here = 1e6 * i(vpin)
+set iin_50u_high = "$&iin_here"
+alter vpad dc = 1.8
+op
+let iin_here = 1e6 * i(vpin)
+set iin_50u_low = "$&iin_here"
+echo "iin_200n_low_na = $iin_200n_low"
+echo "iin_200n_high_na = $iin_200n_high"
+echo "iin_50u_low_ua = $iin_50u_low"
+echo "iin_50u_high_ua = $iin_50u_high"
 .endc
 .end
