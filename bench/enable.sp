@@ -22,9 +22,17 @@ vpre pre_in 0 pwl(0 0 20u 0 20.002u {vddl} 28u {vddl} 28.002u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vforce)
+save i(vforce) xbench.xdut.xprecharge.ref_source
 tran 20n 150u
 let ipad = -i(vforce)
 wrdata settle.txt ipad
+
+* reference start-up: the last time before pre falls that the reference's resistor voltage
+* (its current) lies more than 2% from its value at the end of the window
+meas tran ref_final find v(xbench.xdut.xprecharge.ref_source) at=27.9u
+let ref_outside = abs(v(xbench.xdut.xprecharge.ref_source) - ref_final) gt 0.02 * ref_final
+let ref_last = vecmax(ref_outside * (time lt 27.9e-6) * time)
+let reference_startup_us = 1e6 * (ref_last - 20e-6)
+print reference_startup_us
 .endc
 .end

@@ -22,9 +22,15 @@ vpre pre_in 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vforce)
+save i(vforce) vdd xbench.xdut.xprecharge.phold
 tran 20n 150u
 let ipad = -i(vforce)
 wrdata settle.txt ipad
+
+* pad hold: from the pad step until phold falls for the last time
+let phold_level = v(xbench.xdut.xprecharge.phold) / v(vdd)
+meas tran phold_fall when phold_level=0.5 fall=last
+let hold_us = 1e6 * (phold_fall - 20e-6)
+print hold_us
 .endc
 .end

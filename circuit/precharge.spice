@@ -20,16 +20,37 @@ xjoin nin join g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 
 * With g2 at vss, N2 is off and the pad switch is stacked on it, which cuts the off-state leakage.
 xhold g2 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; long, so its leakage off stays far below 200 nA of line current
 
-* copier bias, on while en_h or pre_h is high
+* reference, on while en_h or pre_h is high
 * The copier stays biased for as long as the port is on. Its input gate sits on nin, and turning
 * the tail off moves that gate's channel charge onto the line.
-xoff_a off_mid pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; pulls the bias off only while both controls are low
+* A beta multiplier on res_high_po sets the current, so it does not follow vdd. It rises with
+* temperature, which suits the copier: it is slowest hot and at 3.0 V.
+xoff_a off_mid pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; pulls the reference off only while both controls are low
 xoff_b biasp en_h off_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xoff_a
-xbias biasp biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; W/L 2.5 keeps the tail out of triode at 3.0 V
-rbias biasp rtop vss sky130_fd_pr__res_xhigh_po w=0.35 l=90 ; about 600 kohm, 2 uA at 3.0 V and 6 uA at 5.5 V
-xenable_pre rtop pre_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; drops a few mV at the bias current
-xenable_en rtop en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; as xenable_pre
-xtail tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; four times the bias branch, one of which feeds the cascode bias
+xoff_c ref_gate en_hb off_low vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xoff_a, on the NMOS side
+xoff_d off_low preb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xoff_c
+xref_pa biasp biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; the unit that every copy repeats
+xref_pb ref_gate biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; same as xref_pa
+xref_na ref_gate ref_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 40, near weak inversion, so the current goes about as T/R
+xref_nb1 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; four times xref_na
+xref_nb2 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xref_nb1
+xref_nb3 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xref_nb1
+xref_nb4 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xref_nb1
+xrref ref_source vss vss sky130_fd_pr__res_high_po w=1 l=80 ; about 27 kohm, 2.4 uA a unit at tt, 1.6 to 3.9 uA over the corners
+
+* start-up
+* While the port is off, start_gate is held at vss. At an enable the injector lifts ref_gate
+* until the reference's own copy pulls start_gate to vdd, and then nothing flows in it.
+xstart_en start_source en_hb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; injector supply while en_h is high
+xstart_pre start_source preb_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; or pre_h
+xstart_inject ref_gate start_gate start_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a brief pull, over within a microsecond
+xstart_pull start_gate biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+xstart_reset_a start_gate en_hb start_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; resets the start-up while the port is off
+xstart_reset_b start_mid preb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xstart_reset_a
+
+* copier tail
+xtail_a tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; four reference units
+xtail_b tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xtail_a, eight units in all, two of which feed the cascode bias
 
 * input pair, well on vdd
 * The well sits on vdd, not on the tail. On the tail, the pair's whole gate capacitance coupled nin
@@ -45,7 +66,7 @@ xminus minus_drain follow tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=340 l=10 nf=34
 xpcas_a top pcas plus_drain vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; W/L 20, near weak inversion
 xpcas_b cout pcas minus_drain vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; same as xpcas_a
 xpcas_diode pcas pcas tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; W/L 1 at the bias current, about 0.3 V of drain room for the pair
-xpcas_sink pcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; copy of the cascode bias diode
+xpcas_sink pcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; copy of the cascode bias diode, two units
 
 * cascoded load mirror
 * Both lower loads sit at the same drain voltage whatever the line level, so their output
@@ -62,7 +83,8 @@ xclear_a top preb_h clear_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad
 xclear_b clear_mid en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xclear_a
 
 * cascode bias
-xcas_src vcas biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; copy of the bias current
+xcas_src_a vcas biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; two reference units, a quarter of the tail
+xcas_src_b vcas biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xcas_src_a
 xcas_diode vcas vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 nf=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 ; sets vcas about 0.3 V above the cascodes' own gate-source voltage
 
 * output node compensation
@@ -79,8 +101,8 @@ xout_hold out_mid phold g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.
 * While the pad is forced below the window, as to 0 V, out falls with it, x follows and N2 falls
 * into triode. phold then holds the line as in the pre window: join open and the copier driving
 * g2, so that the charge that N2's gate gives back as x recovers lands on the copier and not on
-* N1's 200 nA. When out comes back, det falls through its sink, which holds phold for a further
-* 3 to 5 us while the boost refills the N4 gate and x recovers, and the line is then handed over
+* N1's 200 nA. The hold lasts until the boost pair has rebalanced (x back near the line level)
+* and then for the timer's delay, while the copier settles g2, and the line is then handed over
 * as at the end of pre.
 * out, not x, is sensed: in regulation x sits within some 70 mV of the line level, which a
 * trial comparator on x crossed at fs_cold_hv above 14 uA and latched the join open there,
@@ -88,15 +110,21 @@ xout_hold out_mid phold g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.
 xsense_n sensed out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips with out near the NMOS threshold, 0.7 V or more below the window
 xsense_src sensed biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the bias current
 xsense_off sensed en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; sensed low while the port is off
-xsinv_p sensedb sensed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
-xsinv_n sensedb sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
-xdet_up det sensedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; charges det within nanoseconds of out falling
-xdet_sink det vcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; about a tenth of the bias current, 0.2 to 0.6 uA
-xdet_reset det en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
-xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, falls to the inverter's trip in 5 to 13 us
-xphinv_src pholdb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the bias current, so det trips near the NMOS threshold
-xphinv_off pholdb en_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds pholdb high while the port is off and the bias with it
-xphinv_n pholdb det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; input of the current-loaded inverter
+
+* hold timer
+* timer is pulled to vss while out is low, or while phold is high and xbal_x still takes current.
+* It then charges from vss to the trip of a current-loaded NMOS, so the delay is C V_GS / I and
+* does not move with vdd.
+xtimer_sense timer sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; starts the hold within nanoseconds of out falling
+xtimer_hold_a timer phold timer_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; keeps the hold until the boost has balanced
+xtimer_hold_b timer_mid bal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; four times xbal_diode, so it outruns xtimer_src while xbal_x takes over a quarter of its tail
+xtimer_src timer biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; same as xbal_tail
+xtimer_off timer en_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 0.4 pF, 3 to 9 us after the boost has balanced
+xtrip_src timerb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+xtrip_n timerb timer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips near the NMOS threshold
+xphinv_p pholdb timerb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
+xphinv_n pholdb timerb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
 xphbuf_p phold pholdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; drives the join control and xout_hold
 xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xphbuf_p
 
@@ -105,9 +133,19 @@ xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6
 * gate drive and the pair pours its tail current into g4, which P2's Iin/4 alone would take tens of
 * microseconds to do at 200 nA. In regulation the pair is nearly balanced and stays on, so nothing
 * switches at the end of pre.
-xboost_tail boost_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; copy of the bias current, 2 to 6 uA
+xboost_tail boost_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; one reference unit
 xboost_x g4 x boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; W/L 0.125, 160 times weaker than xboost_ref
 xboost_ref vss cout boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; takes the tail until x is about 0.2 V below the line level
+
+* boost balance
+* A small pair like the boost pair, on a tail of its own. Its x side takes the tail while x sits
+* well below the line level, even with g4 high and xboost_x cut off, as while the pad is held at
+* 0 V, and its mirror then holds the timer low. The boost pair itself cannot tell: with g4 high
+* xboost_ref keeps its whole tail.
+xbal_tail bal_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; about 0.1 uA, so both sides stay in weak inversion
+xbal_x bal x bal_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; W/L 1
+xbal_ref vss cout bal_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=14.4 as=21.6 pd=50.88 ps=76.32 ; W/L 96, so xbal_x takes half the tail with x 0.1 to 0.2 V under cout
+xbal_diode bal bal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; mirror into the timer
 
 * estimated wires
 cwire_tail tail vss 40f
@@ -115,6 +153,6 @@ cwire_top top vss 30f
 cwire_pcas pcas vss 20f
 cwire_cout cout vss 30f
 cwire_biasp biasp vss 30f
-cwire_rtop rtop vss 10f
+cwire_ref_gate ref_gate vss 10f
 
 .ends precharge

@@ -37,6 +37,17 @@ Row ``settling_mismatch``, 20 us over 30 samples at tt, and a join-error sigma o
 10. The crossings found the copier too slow at ss, 125 C and 3.0 V (``signoff sim signoff/crossings/crossings.toml BENCH --corner ss_hot_lv``), where the resistor bias gives the least current: with attempt 8, ``settling`` read 23.9 us with 2.5 mV of join error and ``enable_settling`` 21.9 us, and ``enable_settling`` 20.04 us at ff, 125 C, 3.0 V (``ff_hot_lv``). The landed copier had read 8.1 and 12.4 us at ss_hot_lv. The copier is not settled when pre falls, because 12.5 pF on the same tail current settles more slowly: with 8 pF the join error halved (16.1 us), and with the guard line held off nothing changed.
 11. A tail of six times the bias branch (W 60 L 4), since in weak inversion every pole of the copier scales with its current and the phase margin stays: ``settling`` read 9.8 us and ``enable_settling`` 16.8 us at ss_hot_lv, but ``enable_settling`` read 35.2 us at fs_cold_hv, a locked corner, and the systematic join error at ff_hot rose to 0.71 mV (10.4 us). Eight times the bias branch left 1.7 mV at ff_hot (18.5 us), where the loads run out of room under the output. Not kept: attempt 8 stands, and the three crossing misses stand in ``signoff/pending``. A copier bias that does not follow the supply, planned with the drawing of the precharge block, is the next step.
 
+Copier reference that does not follow vdd
+-----------------------------------------
+Rows ``settling``, ``enable_settling``, ``pad_recovery`` and ``copier_join_error`` at ss_hot_lv, with the precharge bias replaced by a beta multiplier on res_high_po. With the benches' sources corrected, the resistor bias read 33.99 us and a join error of -3.71 mV at ss_hot_lv, and 8.045 us and 0.007 mV at ss_cold (``signoff sim signoff/jura_probe.toml settling --corner ss_hot_lv`` and ``--corner ss_cold``).
+
+1. A tail of eight reference units, the cascode bias on one unit into a diode of half the width (W 6 L 10) and the pcas sink at the same W 6 L 10, meant to keep each branch at its former current density: ``settling`` read 18.64 us at ss_hot_lv (-0.40 mV), 15.66 us at ss_cold and 8.03 us at ff_hot (0.24 mV), but ``enable_settling`` read 47.2 us at tt, 35.8 us at ss_cold and 64.4 us at fs_cold_hv (``settling`` and ``enable`` benches at each corner). nin fell to 0.43 V at tt, 0.28 V under its final value, while the copier slewed g2 down. Four tail units with the same cascode bias enabled in 8.03 us, and the same tail with the cascode bias back on the landed ratio (two units into W 12 L 10, the pcas sink W 12 L 10) enabled in 8.03 us and settled in 8.22 us at ss_hot_lv with -0.09 mV (scratch copies of the ``enable`` run at tt and the ``settling`` run at ss_hot_lv). The pcas sink takes a quarter of the tail, as in the landed copier, and that ratio was kept.
+2. With the wrong cascode bias of attempt 1, the tail alone at ss_hot_lv: six units -0.82 mV (19.43 us), seven -0.48 mV (17.14 us), eight -0.40 mV (18.64 us) and ten -0.88 mV (27.35 us) (scratch copies of the ``settling`` run). More tail is not better there.
+3. The pad hold ended by the boost pair's own balance, xboost_ref's drain current mirrored into the timer: while the pad sits at 0 V, g4 is high and xboost_x is cut off, so xboost_ref keeps the whole tail and the hold never saw the pair out of balance. The hold read 1.31 us and ``pad_recovery`` 43.7 us at ss_hot_lv (``padstep`` bench).
+4. A small PMOS on x (W 0.42 L 20) on the boost pair's tail: xboost_ref holds the tail node, so the small device, in strong inversion, took 0.1 uA of the 2.3 uA tail. Hold 1.67 us, ``pad_recovery`` 45.4 us at ss_hot_lv (scratch copy of the ``padstep`` run).
+5. A copy of the boost pair on a tail of its own (a tenth unit), mirrored into the timer. With 0.5 pF on the timer the hold read 3.97 us and ``pad_recovery`` 27.2 us at ss_hot_lv, with 1.2 pF 5.24 us and 17.3 us, and with 2 pF 7.04 us and 6.99 us (scratch copies of the ``padstep`` run). The copier needs about 3 us after x has recovered to settle g2 at ss_hot_lv. With 2 pF, at ff_hot the x side of the copy (W 1 L 8 against W 20 L 1, as the boost pair) ran in strong inversion with its body 3.5 V above its source, and took only 0.30 of the 0.55 uA tail with x at 0 V, so the timer was never held: hold 2.56 us and ``pad_recovery`` 45.81 us at ff_hot (``padstep`` bench).
+6. The copy on about 0.1 uA (W 1 L 20), its x side at W/L 1 and its cout side at W/L 96, and the timer charged by the same 0.1 uA into 0.4 pF. With the mirror into the timer at twice the copy's diode, the hold read 3.86 us and ``pad_recovery`` 22.06 us at ff_hot; with four times, 5.12 us and 16.31 us at ff_hot and 9.96 us and 9.98 us at fs_cold_hv (scratch copies of the ``padstep`` runs). Kept with four times.
+
 Enable onto 200 nA
 ------------------
 Row ``enable_settling``, 20 us.
