@@ -48,6 +48,8 @@ Rows ``settling``, ``enable_settling``, ``pad_recovery`` and ``copier_join_error
 5. A copy of the boost pair on a tail of its own (a tenth unit), mirrored into the timer. With 0.5 pF on the timer the hold read 3.97 us and ``pad_recovery`` 27.2 us at ss_hot_lv, with 1.2 pF 5.24 us and 17.3 us, and with 2 pF 7.04 us and 6.99 us (scratch copies of the ``padstep`` run). The copier needs about 3 us after x has recovered to settle g2 at ss_hot_lv. With 2 pF, at ff_hot the x side of the copy (W 1 L 8 against W 20 L 1, as the boost pair) ran in strong inversion with its body 3.5 V above its source, and took only 0.30 of the 0.55 uA tail with x at 0 V, so the timer was never held: hold 2.56 us and ``pad_recovery`` 45.81 us at ff_hot (``padstep`` bench).
 6. The copy on about 0.1 uA (W 1 L 20), its x side at W/L 1 and its cout side at W/L 96, and the timer charged by the same 0.1 uA into 0.4 pF. With the mirror into the timer at twice the copy's diode, the hold read 3.86 us and ``pad_recovery`` 22.06 us at ff_hot; with four times, 5.12 us and 16.31 us at ff_hot and 9.96 us and 9.98 us at fs_cold_hv (scratch copies of the ``padstep`` runs). Kept with four times.
 
+With attempts 1 and 6 kept, the reference runs at about 2.4 uA a unit at tt, and every row listed above is met at the five corners (``settling`` 8.03 to 13.67 us, worst at ss_cold; ``enable_settling`` 8.0 to 16.4 us, worst at ss_hot_lv; ``pad_recovery`` 7.5 to 16.3 us, worst at ff_hot; the pad hold 5.1 to 10.0 us). Over the 30 mismatch samples at tt (``signoff sim signoff/jura_probe.toml settling --corner tt -j 2``) settling takes 8.02 to 18.29 us, with a join-error sigma of 0.41 mV against about 0.31 mV on the resistor bias, so the copier's random offset has less margin than before.
+
 Enable onto 200 nA
 ------------------
 Row ``enable_settling``, 20 us.
