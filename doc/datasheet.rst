@@ -101,7 +101,31 @@ With any other key the controller turns the port off, clears vsense, deselects e
 
 For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` the same channel in the low range, ``0xB62D01`` selects channel 1 into the mirror with the pad switch open, and ``0xB62D8A`` is a voltage frame on channel 2.
 
-A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until some microseconds after out returns.
+A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until x has come back near the line level and a short timer has run out, 5 to 10 us after out returns.
+
+The copier, the boost pair and the pad hold run on a reference of their own inside the precharge block, a beta multiplier on res_high_po. Its current does not follow vdd, so the copier is as fast at 3.0 V as at 5.5 V. It rises with temperature and falls with the resistor's sheet, about 2.4 uA a unit at tt, and the copier's tail is eight units. A start-up injector lifts the reference at every enable and draws nothing once it runs, and the whole reference is off while en and pre are both low, so the reset state still draws no static current. The reference is running within about 1 us of the enable (row ``reference_startup``).
+
+At tt, 5.0 V and 50 uA the port draws 64.3 uA from vdd and vddl (row ``supply_current``, at most 120 uA). The precharge block's branches, from the device currents of the ``supply`` bench at tt averaged over 50 to 60 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current
+   * - reference, two branches
+     - 4.81 uA
+   * - copier tail (eight units, of which the PMOS cascodes' bias takes 4.90 uA)
+     - 19.03 uA
+   * - NMOS cascode bias
+     - 4.91 uA
+   * - boost pair's tail
+     - 2.38 uA
+   * - pad hold (sense, trip and the boost copy's tail)
+     - 0.90 uA
+   * - start-up
+     - under 1 pA
+
+That is about 32 uA. The rest is the core's bias branches, N5 and its PMOS mirror into N3, which carry 0.3 of the input each by their count of instances (15 uA each at 50 uA), and the level shifters.
 
 The mirror is built from one instance, an NMOS of W 7.6 um, L 14 um with two fingers, repeated: N1 is ten of them, N2 a hundred, and N5 and N3 three each. The ratio is a count of identical instances because the PDK's models shift a device at a corner by its instance width, so a ratio of unequal instances moves by percents at the corners. In the low range (range high) the gates of nine of N1's ten instances (N1b) are pulled to vss, and N1a, the centre instance of N1's unit, carries the input alone, so the gain is 100. N1b's drains stay on nin and only its gate is switched, because a drain switch wide enough for 50 uA would leak from nin at 125 C. N5 and N3 then carry the same currents as in the gain-10 path at ten times the input, and x still sits at N1a's gate voltage, so the regulation loop, the pad switch and the ESD path are shared by both ranges. The low range covers 50 nA to 5 uA at the input, which is 5 uA to 500 uA at the pad.
 
@@ -195,6 +219,12 @@ Every row of the specification and every own row of the project at each corner, 
      - 125 C
      - 1.98 V
      - low
+   * - ss_hot_lv
+     - ss
+     - 3.0 V
+     - 125 C
+     - 1.62 V
+     - high
 
 .. include:: rows.rst
 

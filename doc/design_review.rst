@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 8 come from concrete cases worked through the plan's equations before any transistor was drawn. Rows 9 to 15 come from simulations of the first transistors, and rows S1 to S5 from a second review of the plan. Each fault that could be shown is a row below, with the fix taken and the test that now covers it. Figures come from the full run named in the README (``signoff run signoff/jura_probe.toml`` over the four corners, and ``signoff run signoff/drccm_core.toml`` for the core) unless the row names another run. A row that is still missed stands in ``signoff/pending`` with its figure.
+Rows 1 to 8 come from concrete cases worked through the plan's equations before any transistor was drawn. Rows 9 to 15 come from simulations of the first transistors, and rows S1 to S5 from a second review of the plan. Each fault that could be shown is a row below, with the fix taken and the test that now covers it. Figures come from the full run named in the README (``signoff run signoff/jura_probe.toml`` over the locked corners, and ``signoff run signoff/drccm_core.toml`` for the core) unless the row names another run. A row that is still missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -201,5 +201,65 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - The gain is set by a count of identical instances: N1a one, N1b nine, N2 a hundred, N5 and N3 three each, all W 7.6 um, L 14 um, nf 2. The extraction splits every finger into a device of W 3.8 um, so the extracted ratio is also a count of equal devices.
      - Project rows ``gain100_min`` and ``gain100_max`` at the four corners on the extracted core, ``gain100_mismatch`` and ``gain100_calibrated`` (30 samples at tt), and the core's LVS.
      - The low range's gain reads 99.55 to 99.997 at the four corners with the extracted core, against the trial's 103.75 at fs_cold_hv. Over 30 samples at tt its sigma over mean is 1.15% at 500 nA, and the 50 nA read after the range ratio at 200 nA has a sigma of 0.60% (limit 0.7%), in the CI run of 3c70d3e. Fixed.
+   * - 27
+     - Settling fails inside the specification's range: at ss, 125 C and 3.0 V the locked settling case read 25.8 us and all 30 mismatch samples 22.0 to 29.8 us (join error -1.9 to -3.9 mV), and enabling at ff, 125 C and 3.0 V read 22.9 us. The copier's bias, (vdd - V_SG) over res_xhigh_po, is least at 3.0 V.
+     - high
+     - A fifth locked corner, ss_hot_lv, in both configurations, and the copier's bias from a beta multiplier on res_high_po that does not follow vdd (rows 32 and 33). The steering switches widen from W 12 to W 20 um, since ``mux_drop`` read 66.9 mV there.
+     - Every row at ss_hot_lv in CI. The crossing ff_hot_lv by ``make crossings``.
+     - RESULT27
+   * - 28
+     - Sixteen decks tied the unread channels' reference pins to ground, which turns those sources fully on (about 0.14 mA at ss_cold with the pin at 5.3 V, 0.64 mA at tt).
+     - medium
+     - Every unread channel has its own current source in every deck, busy (50 uA, as in use, or where it is the worst case) or quiet (0 A, where a deselected switch sees the most voltage), with the choice written in the deck.
+     - Every deck. No reference pin is tied to ground.
+     - No figure moved by more than its printed digits at tt. At ss_hot_lv on the resistor bias, settling read 33.99 us with busy neighbours, 34.00 us with quiet ones and 33.99 us with the pins grounded. Fixed.
+   * - 29
+     - The core redrawn as 121 identical instances is 55,596 um2 for 12,874 um2 of gate, and its g2 line carries 1.24 pF of wiring, so ``line_tau_200n`` misses.
+     - medium
+     - Belongs to the core's redrawing as a two-dimensional common-centroid array with g2 on a thin upper-metal trunk, which is not done yet.
+     - The core's area and ``line_tau_200n``.
+     - RESULT29
+   * - 30
+     - The pending crossing rows carried figures read before the core's redraw.
+     - low
+     - The crossings are run again on this circuit, and each pending crossing row gives the figure of this tree.
+     - ``make crossings``, which writes ``doc/crossings.rst``.
+     - RESULT30
+   * - 31
+     - The mode change was read with the pad at 2.3 V only. With the pad at 2.8 V and vsen at 0.2 V the peak into vsen read 0.28 mA at fs_cold_hv.
+     - low
+     - The ``vsense_mode`` bench runs the mode change with the pad at 1.8 V and at 2.8 V and prints the worst.
+     - ``vsense_mode_change`` at five corners.
+     - RESULT31
+   * - 32
+     - On a constant bias the pad hold, C (vdd - V_trip) / (0.1 I_b), would double at 5.5 V (about 20 us at fs_cold_hv) and break ``pad_recovery`` and ``pad_recovery_recommit``.
+     - high
+     - The hold now ends when a copy of the boost pair sees x back near the line level, and then after a fixed timer: 0.4 pF charged from vss to the trip of a current-loaded NMOS by a tenth of a reference unit, so the delay is C V_GS / I and does not depend on vdd. It still scales with the reference current.
+     - ``pad_recovery`` and ``pad_recovery_recommit`` at five corners, and the hold printed by the ``padstep`` bench (``hold_us``).
+     - RESULT32
+   * - 33
+     - The join-error budget did not close (a 1 mV systematic budget plus twice the random sigma gives about 21 us), and a DC offset row on the drawn copier would read the same as the schematic.
+     - high
+     - Own row ``copier_join_error``, the systematic join error within 0.7 mV at every corner, printed by the settling bench. The transient row on the drawn block belongs to the precharge block's drawing, which is not done yet.
+     - ``copier_join_error`` at five corners and ``settling_mismatch`` (30 samples at tt).
+     - RESULT33
+   * - 34
+     - The ESD diode cards (``_esd``) cannot pass LVS, because Magic extracts the plain pd2nw and pw2nd diodes, 1.54 times off in area.
+     - high
+     - Belongs to the drawing of pad_esd and the steering mux: the schematics move to the card the layout extracts as, and the diodes are resized on it. Not done yet. The mux's balance junction was resized on the ``_esd`` card for the wider switches (row 27).
+     - LVS of pad_esd and steering_mux, ``pad_leakage`` and ``input_loss`` on the drawn blocks.
+     - Open.
+   * - 35
+     - The row proposed for the drawn mux cannot bias the selected path, since no channel can be selected with its pin at 0 V.
+     - high
+     - Belongs to the mux's drawing: channel 0 selected at 50 nA from the bench's source, neighbours quiet and busy, nin loaded by a stand-in for N1. Not done yet.
+     - That row on the drawn mux.
+     - Open.
+   * - 36
+     - The benches' input sources gave 16 to 23% more than stated at the ss corners (232 nA for 200 nA at ss_cold, 246 nA at ss_hot_lv), which flattered every row read at a stated current.
+     - high
+     - The source's cascodes sit in wells tied to their own sources, so the output cascode's drain-to-well current returns through the mirror's branch instead of reaching the pin. Every bench prints the pin current it ran at.
+     - The pin-current print in every deck, and the settling rows at ss_cold and ss_hot_lv read again.
+     - RESULT36
 
-Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel).
+Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, and rows 32 to 36 from the review of the plan for every operating point and the drawn blocks.

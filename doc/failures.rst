@@ -50,6 +50,20 @@ Rows ``settling``, ``enable_settling``, ``pad_recovery`` and ``copier_join_error
 
 With attempts 1 and 6 kept, the reference runs at about 2.4 uA a unit at tt, and every row listed above is met at the five corners (``settling`` 8.03 to 13.67 us, worst at ss_cold; ``enable_settling`` 8.0 to 16.4 us, worst at ss_hot_lv; ``pad_recovery`` 7.5 to 16.3 us, worst at ff_hot; the pad hold 5.1 to 10.0 us). Over the 30 mismatch samples at tt (``signoff sim signoff/jura_probe.toml settling --corner tt -j 2``) settling takes 8.02 to 18.29 us, with a join-error sigma of 0.41 mV against about 0.31 mV on the resistor bias, so the copier's random offset has less margin than before.
 
+Steering switch drop at ss_hot_lv
+---------------------------------
+Row ``mux_drop``, 50 mV across the selected pair at 50 uA. At ss, 125 C and 3.0 V the gate sees 3.0 V and the sources sit near 1.25 V, so body effect and the hot slow threshold (about 1.04 V) leave the pair about 0.7 V of overdrive.
+
+1. The W 12 um pair as it was: 74.3 mV with the benches' old sources and 66.9 mV with the corrected ones (``mux_switch`` bench at ss_hot_lv). The pin carried 50.07 uA and the drop split 34.3 mV outer and 32.6 mV inner, so it is the switches' drop and not the readout's.
+2. One switch at W 30 um and the other at W 12 um: 46.2 mV either way round (scratch copy of the ``mux_switch`` run at ss_hot_lv). Two W 18 um switches give 44.2 mV with less gate and junction, since both switches have about the same overdrive.
+3. Two W 16 um switches: 49.6 mV, under the limit with no margin (same copy).
+
+Kept: every select and park switch at W 20 um (39.8 mV at ss_hot_lv, 24.5 mV at ss_cold), and the balance junction on nin grown from 4.2 to 6.6 um of edge to cancel the wider junctions (input loss 0.026 nA at ff_hot). The pin steps grow with the gate charge, to at most 266 mV (gain 10) and 154 mV (gain 100), and nin gains about 50 fF.
+
+Bench sources at the slow corners
+---------------------------------
+Every row read at a stated current. The benches' cascoded PMOS sources gave 232 nA for a stated 200 nA at ss_cold and 246 nA at ss_hot_lv, and 53.6 uA for 50 uA at ss_hot_lv, while tt, ff and fs read within 0.2%. A stand-alone run of the source showed the error growing with the voltage across the output cascode (1.22 times the reference with the pin at 0.5 V, 1.13 at 1.5 V, at ss with the signoff's HSPICE compatibility) and gone without that compatibility. The output cascode's drain-to-well current at 4 to 5 V across it reached the pin. Lowering the source's supply from 5.5 V to 4.0 V only cut the error to 0.5 to 8%. With both cascodes in wells tied to their own sources, that current returns through the mirror's branch, and the pin reads within 0.5% of its reference from 50 nA to 50 uA, pin 0.5 to 1.5 V, at tt, ss, ff and fs at -40 and 125 C. Every bench now prints the pin current it ran at, within 0.44% of the stated current in every run (worst 50.22 nA for 50 nA at ss_hot_lv). On the resistor bias of the copier this moved ``settling`` at ss_hot_lv from 25.83 to 33.99 us and ``line_tau_200n`` from 7.58 to 9.23 us there (``settling`` and ``oppoint`` benches).
+
 Enable onto 200 nA
 ------------------
 Row ``enable_settling``, 20 us.

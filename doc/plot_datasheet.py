@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit as model_fit  # noqa: E402
 
-CORNERS = {"tt": 27.0, "ss_cold": -40.0, "fs_cold_hv": -40.0, "ff_hot": 125.0}
+CORNERS = {"tt": 27.0, "ss_cold": -40.0, "fs_cold_hv": -40.0, "ff_hot": 125.0, "ss_hot_lv": 125.0}
 KELVIN = 273.15
 
 
