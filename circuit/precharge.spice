@@ -41,10 +41,14 @@ xrref ref_source vss vss sky130_fd_pr__res_high_po w=1 l=80 ; about 27 kohm, 2.4
 * start-up
 * While the port is off, start_gate is held at vss. At an enable the injector lifts ref_gate
 * until the reference's own copy pulls start_gate to vdd, and then nothing flows in it.
+* With start_gate held only by the pull-up, the DC operating point failed at fs_cold_hv. A small
+* copy of the reference on ref_gate gives start_gate a path to vss once the reference runs, for
+* about 15 nA at tt.
 xstart_en start_source en_hb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; injector supply while en_h is high
 xstart_pre start_source preb_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; or pre_h
 xstart_inject ref_gate start_gate start_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a brief pull, over within a microsecond
 xstart_pull start_gate biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+xstart_sink start_gate ref_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; about a 160th of the reference current, a sixteenth of the pull-up
 xstart_reset_a start_gate en_hb start_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; resets the start-up while the port is off
 xstart_reset_b start_mid preb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xstart_reset_a
 
@@ -101,30 +105,32 @@ xout_hold out_mid phold g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.
 * While the pad is forced below the window, as to 0 V, out falls with it, x follows and N2 falls
 * into triode. phold then holds the line as in the pre window: join open and the copier driving
 * g2, so that the charge that N2's gate gives back as x recovers lands on the copier and not on
-* N1's 200 nA. The hold lasts until the boost pair has rebalanced (x back near the line level)
-* and then for the timer's delay, while the copier settles g2, and the line is then handed over
-* as at the end of pre.
+* N1's 200 nA. When out comes back, det falls through its resistor, which holds phold for a further
+* few microseconds while the boost refills the N4 gate and x recovers, and the line is then
+* handed over as at the end of pre.
 * out, not x, is sensed: in regulation x sits within some 70 mV of the line level, which a
 * trial comparator on x crossed at fs_cold_hv above 14 uA and latched the join open there,
 * while out stays above 1.7 V inside the pad window.
+* det is charged to a clamp of three NMOS diodes, not to vdd, and falls through a resistor to the
+* trip of a current-loaded NMOS. Clamp and trip both move with the NMOS threshold, so the hold is
+* RC ln(3) or so from 3.0 V to 5.5 V and from -40 C to 125 C. A current sink from the reference
+* in place of the resistor gave 3.7 us at ff_hot and 16.7 us at fs_cold_hv. A hold timer that was extended while a copy of the boost
+* pair saw x below the line formed a latch that left DC operating points and sweeps unconverged.
 xsense_n sensed out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips with out near the NMOS threshold, 0.7 V or more below the window
-xsense_src sensed biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the bias current
+xsense_src sensed biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
 xsense_off sensed en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; sensed low while the port is off
-
-* hold timer
-* timer is pulled to vss while out is low, or while phold is high and xbal_x still takes current.
-* It then charges from vss to the trip of a current-loaded NMOS, so the delay is C V_GS / I and
-* does not move with vdd.
-xtimer_sense timer sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; starts the hold within nanoseconds of out falling
-xtimer_hold_a timer phold timer_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; keeps the hold until the boost has balanced
-xtimer_hold_b timer_mid bal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; four times xbal_diode, so it outruns xtimer_src while xbal_x takes over a quarter of its tail
-xtimer_src timer biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; same as xbal_tail
-xtimer_off timer en_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
-xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 0.4 pF, 3 to 9 us after the boost has balanced
-xtrip_src timerb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
-xtrip_n timerb timer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips near the NMOS threshold
-xphinv_p pholdb timerb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
-xphinv_n pholdb timerb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
+xsinv_p sensedb sensed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
+xsinv_n sensedb sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
+xdet_up det sensedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; 4 to 17 uA, charges det within about 1 us of out falling and feeds the clamp while the pad is out of the window
+xclamp_a det det clamp_a vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; three diodes near threshold hold det at 2.3 to 2.9 V from 3.0 V to 5.5 V
+xclamp_b clamp_a clamp_a clamp_b vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
+xclamp_c clamp_b clamp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
+rdet det vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=230 ; about 1.5 Mohm, discharges det from the clamp to the trip in RC ln(3), about 7 us
+xdet_reset det en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
+xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF
+xphinv_src pholdb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current, so det trips near the NMOS threshold
+xphinv_off pholdb en_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds pholdb high while the port is off and the reference with it
+xphinv_n pholdb det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; input of the current-loaded inverter
 xphbuf_p phold pholdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; drives the join control and xout_hold
 xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xphbuf_p
 
@@ -136,16 +142,6 @@ xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6
 xboost_tail boost_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; one reference unit
 xboost_x g4 x boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; W/L 0.125, 160 times weaker than xboost_ref
 xboost_ref vss cout boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; takes the tail until x is about 0.2 V below the line level
-
-* boost balance
-* A small pair like the boost pair, on a tail of its own. Its x side takes the tail while x sits
-* well below the line level, even with g4 high and xboost_x cut off, as while the pad is held at
-* 0 V, and its mirror then holds the timer low. The boost pair itself cannot tell: with g4 high
-* xboost_ref keeps its whole tail.
-xbal_tail bal_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; about 0.1 uA, so both sides stay in weak inversion
-xbal_x bal x bal_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; W/L 1
-xbal_ref vss cout bal_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=14.4 as=21.6 pd=50.88 ps=76.32 ; W/L 96, so xbal_x takes half the tail with x 0.1 to 0.2 V under cout
-xbal_diode bal bal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; mirror into the timer
 
 * estimated wires
 cwire_tail tail vss 40f
