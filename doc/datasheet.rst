@@ -101,11 +101,11 @@ With any other key the controller turns the port off, clears vsense, deselects e
 
 For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` the same channel in the low range, ``0xB62D01`` selects channel 1 into the mirror with the pad switch open, and ``0xB62D8A`` is a voltage frame on channel 2.
 
-A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window until x has come back near the line level and a short timer has run out, 5 to 10 us after out returns.
+A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window for a further 8 to 13 us after out returns, set by a capacitor that falls from a clamp through a resistor.
 
-The copier, the boost pair and the pad hold run on a reference of their own inside the precharge block, a beta multiplier on res_high_po. Its current does not follow vdd, so the copier is as fast at 3.0 V as at 5.5 V. It rises with temperature and falls with the resistor's sheet, about 2.4 uA a unit at tt, and the copier's tail is eight units. A start-up injector lifts the reference at every enable and draws nothing once it runs, and the whole reference is off while en and pre are both low, so the reset state still draws no static current. The reference is running within about 1 us of the enable (row ``reference_startup``).
+The copier, the boost pair and the pad hold run on a reference of their own inside the precharge block, a beta multiplier on res_high_po. Its current does not follow vdd, so the copier is as fast at 3.0 V as at 5.5 V. It rises with temperature and falls with the resistor's sheet, about 2.4 uA a unit at tt, and the copier's tail is eight units. A start-up injector lifts the reference at every enable and carries nothing once it runs (its sense branch draws about 15 nA), and the whole reference is off while en and pre are both low, so the reset state still draws no static current. The reference is running within about 1 us of the enable (row ``reference_startup``).
 
-At tt, 5.0 V and 50 uA the port draws 64.3 uA from vdd and vddl (row ``supply_current``, at most 120 uA). The precharge block's branches, from the device currents of the ``supply`` bench at tt averaged over 50 to 60 us:
+At tt, 5.0 V and 50 uA the port draws 64.3 uA from vdd and vddl (row ``supply_current``, at most 120 uA). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input):
 
 .. list-table::
    :header-rows: 1
@@ -114,16 +114,16 @@ At tt, 5.0 V and 50 uA the port draws 64.3 uA from vdd and vddl (row ``supply_cu
      - current
    * - reference, two branches
      - 4.81 uA
-   * - copier tail (eight units, of which the PMOS cascodes' bias takes 4.90 uA)
-     - 19.03 uA
-   * - NMOS cascode bias
-     - 4.91 uA
+   * - copier tail (eight units, of which the PMOS cascodes' bias takes 4.87 uA)
+     - 19.12 uA
+   * - NMOS cascode bias (two units)
+     - 4.9 uA
    * - boost pair's tail
-     - 2.38 uA
-   * - pad hold (sense, trip and the boost copy's tail)
-     - 0.90 uA
-   * - start-up
-     - under 1 pA
+     - 2.39 uA
+   * - pad hold sense
+     - 0.41 uA
+   * - start-up sense
+     - 0.015 uA
 
 That is about 32 uA. The rest is the core's bias branches, N5 and its PMOS mirror into N3, which carry 0.3 of the input each by their count of instances (15 uA each at 50 uA), and the level shifters.
 

@@ -234,7 +234,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 32
      - On a constant bias the pad hold, C (vdd - V_trip) / (0.1 I_b), would double at 5.5 V (about 20 us at fs_cold_hv) and break ``pad_recovery`` and ``pad_recovery_recommit``.
      - high
-     - The hold now ends when a copy of the boost pair sees x back near the line level, and then after a fixed timer: 0.4 pF charged from vss to the trip of a current-loaded NMOS by a tenth of a reference unit, so the delay is C V_GS / I and does not depend on vdd. It still scales with the reference current.
+     - det is charged to a clamp of three NMOS diodes rather than to vdd, and falls through 1.5 Mohm of res_xhigh_po into 4 pF to the trip of a current-loaded NMOS. Clamp and trip both follow the NMOS threshold, so the hold is about RC ln(3), independent of vdd and of the reference. A timer extended by a copy of the boost pair met the rows but formed a latch that left DC solutions unconverged (the design failures).
      - ``pad_recovery`` and ``pad_recovery_recommit`` at five corners, and the hold printed by the ``padstep`` bench (``hold_us``).
      - RESULT32
    * - 33

@@ -46,9 +46,12 @@ Rows ``settling``, ``enable_settling``, ``pad_recovery`` and ``copier_join_error
 3. The pad hold ended by the boost pair's own balance, xboost_ref's drain current mirrored into the timer: while the pad sits at 0 V, g4 is high and xboost_x is cut off, so xboost_ref keeps the whole tail and the hold never saw the pair out of balance. The hold read 1.31 us and ``pad_recovery`` 43.7 us at ss_hot_lv (``padstep`` bench).
 4. A small PMOS on x (W 0.42 L 20) on the boost pair's tail: xboost_ref holds the tail node, so the small device, in strong inversion, took 0.1 uA of the 2.3 uA tail. Hold 1.67 us, ``pad_recovery`` 45.4 us at ss_hot_lv (scratch copy of the ``padstep`` run).
 5. A copy of the boost pair on a tail of its own (a tenth unit), mirrored into the timer. With 0.5 pF on the timer the hold read 3.97 us and ``pad_recovery`` 27.2 us at ss_hot_lv, with 1.2 pF 5.24 us and 17.3 us, and with 2 pF 7.04 us and 6.99 us (scratch copies of the ``padstep`` run). The copier needs about 3 us after x has recovered to settle g2 at ss_hot_lv. With 2 pF, at ff_hot the x side of the copy (W 1 L 8 against W 20 L 1, as the boost pair) ran in strong inversion with its body 3.5 V above its source, and took only 0.30 of the 0.55 uA tail with x at 0 V, so the timer was never held: hold 2.56 us and ``pad_recovery`` 45.81 us at ff_hot (``padstep`` bench).
-6. The copy on about 0.1 uA (W 1 L 20), its x side at W/L 1 and its cout side at W/L 96, and the timer charged by the same 0.1 uA into 0.4 pF. With the mirror into the timer at twice the copy's diode, the hold read 3.86 us and ``pad_recovery`` 22.06 us at ff_hot; with four times, 5.12 us and 16.31 us at ff_hot and 9.96 us and 9.98 us at fs_cold_hv (scratch copies of the ``padstep`` runs). Kept with four times.
+6. The copy on about 0.1 uA (W 1 L 20), its x side at W/L 1 and its cout side at W/L 96, and the timer charged by the same 0.1 uA into 0.4 pF. With the mirror into the timer at twice the copy's diode, the hold read 3.86 us and ``pad_recovery`` 22.06 us at ff_hot; with four times, 5.12 us and 16.31 us at ff_hot and 9.96 us and 9.98 us at fs_cold_hv (scratch copies of the ``padstep`` runs). Taken with four times, and replaced after attempt 7.
+7. Attempt 6 met every transient row, but its timer (a latch: phold held the timer low through the boost copy's mirror) left the DC solutions of the whole circuit unconverged. ``signoff sim signoff/jura_probe.toml mismatch --corner fs_cold_hv`` read a gain of 4.02 with the pin at 11.8 uA after ngspice fell back to a transient operating point, the gain bench read -1.95 to 61.7 at three crossings (``make crossings``) and the model bench at fs_cold_hv fitted with 72% error. A 100 Gohm diagnostic resistor on any node of the timer loop (scratch copies of the gain run at sf_cold_lv) brought every sweep back, and so did the first pad hold with its det node, which has no feedback. The reference's start-up node, held only by its pull-up, also failed the DC operating point at fs_cold_hv on its own, which a small sink on ref_gate (15 nA at tt) cured.
+8. The first pad hold on the reference, with det charged to a clamp of three NMOS diodes instead of vdd and drained by a fifth of a reference unit: the hold read 3.7 us at ff_hot (``pad_recovery`` 27.6 us) and 16.7 us at fs_cold_hv (``padstep`` bench at each corner). The clamp falls with the threshold while the reference current rises with temperature, so the two compound.
+9. Kept: the same clamp, drained by 1.5 Mohm of res_xhigh_po into 4 pF, so the hold is RC ln(V_clamp / V_trip), where clamp and trip both follow the NMOS threshold. The hold reads 8.1 us at ff_hot to 12.5 us at fs_cold_hv, ``pad_recovery`` 6.4 to 12.7 us and ``pad_recovery_recommit`` 9.0 to 12.8 us (``padstep`` and ``recommit`` benches at the five corners). ngspice gives res_xhigh_po no temperature coefficient, so the hold's spread over temperature in silicon is not simulated.
 
-With attempts 1 and 6 kept, the reference runs at about 2.4 uA a unit at tt, and every row listed above is met at the five corners (``settling`` 8.03 to 13.67 us, worst at ss_cold; ``enable_settling`` 8.0 to 16.4 us, worst at ss_hot_lv; ``pad_recovery`` 7.5 to 16.3 us, worst at ff_hot; the pad hold 5.1 to 10.0 us). Over the 30 mismatch samples at tt (``signoff sim signoff/jura_probe.toml settling --corner tt -j 2``) settling takes 8.02 to 18.29 us, with a join-error sigma of 0.41 mV against about 0.31 mV on the resistor bias, so the copier's random offset has less margin than before.
+With attempts 1 and 9 kept, the reference runs at about 2.4 uA a unit at tt. Over the 30 mismatch samples at tt (``signoff sim signoff/jura_probe.toml settling --corner tt -j 2``, with attempt 6's pad hold, which does not act in that case) settling took 8.02 to 18.29 us, with a join-error sigma of 0.41 mV against about 0.31 mV on the resistor bias, so the copier's random offset has less margin than before.
 
 Steering switch drop at ss_hot_lv
 ---------------------------------
