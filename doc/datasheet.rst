@@ -105,7 +105,7 @@ A channel change or an enable is a two-step sequence. While pre is high the gate
 
 The copier, the boost pair and the pad hold run on a reference of their own inside the precharge block, a beta multiplier on res_high_po. Its current does not follow vdd, so the copier is as fast at 3.0 V as at 5.5 V. It rises with temperature and falls with the resistor's sheet, about 2.4 uA a unit at tt, and the copier's tail is eight units. A start-up injector lifts the reference at every enable and carries nothing once it runs (its sense branch draws about 15 nA), and the whole reference is off while en and pre are both low, so the reset state still draws no static current. The reference is running within about 1 us of the enable (row ``reference_startup``).
 
-At tt, 5.0 V and 50 uA the port draws 64.3 uA from vdd and vddl (row ``supply_current``, at most 120 uA). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input):
+At tt, 5.0 V and 50 uA the port draws 63.9 uA from vdd and vddl (row ``supply_current``, at most 120 uA). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input):
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ Note that the DRCCM's flatness at 50 uA is near what the solver can resolve. At 
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every own row of the project at each corner, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 3c70d3e, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core and SIGNOFF OPEN for the port, with ``line_tau_200n`` pending; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+Every row of the specification and every own row of the project at each of the five corners, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 311883b (SIGNOFF PASS for the core and SIGNOFF OPEN for the port, with ``line_tau_200n`` pending; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -245,11 +245,11 @@ Curves
 
 .. figure:: settling.png
 
-   Pad current after a channel switch from 50 uA to 200 nA at 20 us, pre window of 8 us included, at the four corners (``settling`` bench of the run above).
+   Pad current after a channel switch from 50 uA to 200 nA at 20 us, pre window of 8 us included, at the five corners (``settling`` bench of the run above).
 
 .. figure:: mismatch.png
 
-   Gain at 5 uA over 300 mismatch samples at tt (``make mismatch300``, seed 7).
+   Gain at 5 uA over 300 mismatch samples at tt (``make mismatch300``, seed 7), run on the redrawn core before the precharge reference and not repeated since.
 
 .. figure:: drccm_core_layout.png
 
@@ -290,8 +290,8 @@ The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, inp
 Open rows
 ---------
 
-Every locked row is met. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is met at every corner, at most 0.070% at ff_hot. At 50 nA the low range does better than the stretch row asks of the gain-10 path: its gain reads 99.55 at ff_hot and at least 99.90 elsewhere, and the pad current is 5 uA rather than 500 nA, so a tester's error counts a tenth as much.
+Every locked row is met at the five corners. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is met at every corner, at most 0.065% at ff_hot. At 50 nA the low range does better than the stretch row asks of the gain-10 path: its gain reads 99.55 at ff_hot and at least 99.57 elsewhere, and the pad current is 5 uA rather than 500 nA, so a tester's error counts a tenth as much.
 
-One row of our own is missed. ``line_tau_200n``, the joined line's time constant at 200 nA, reads 9.18 us at ff_hot against the 9 us bound that the design review set for settling, because the core drawn as 121 identical instances carries about 1 pF more wiring on g2. The settling rows it stands for are met (8.0 to 8.2 us). The row stands in ``signoff/pending`` with its three attempts in the design failures.
+One row of our own is missed. ``line_tau_200n``, the joined line's time constant at 200 nA, reads 9.28 us at ss_hot_lv and 9.17 us at ff_hot against the 9 us bound that the design review set for settling, because the core drawn as 121 identical instances carries about 1 pF more wiring on g2. The settling rows it stands for are met (8.0 to 8.2 us). The row stands in ``signoff/pending`` with its three attempts in the design failures.
 
-The bench that drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells takes about 15 minutes a corner, so it runs outside CI (``make frames``) and stands in ``signoff/pending``. It has not been run on the redrawn core. In CI the controller is held by its testbench and reset test on the RTL and the gate netlist, and the locked function rows by the bench that drives the port's control pins.
+The bench that drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells takes about 15 minutes a corner, so it runs outside CI (``make frames``) and stands in ``signoff/pending``. It has not been run since the precharge reference, nor at ss_hot_lv. In CI the controller is held by its testbench and reset test on the RTL and the gate netlist, and the locked function rows by the bench that drives the port's control pins.

@@ -206,7 +206,7 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - high
      - A fifth locked corner, ss_hot_lv, in both configurations, and the copier's bias from a beta multiplier on res_high_po that does not follow vdd (rows 32 and 33). The steering switches widen from W 12 to W 20 um, since ``mux_drop`` read 66.9 mV there.
      - Every row at ss_hot_lv in CI. The crossing ff_hot_lv by ``make crossings``.
-     - RESULT27
+     - At ss_hot_lv in the CI run of 311883b: settling 8.01 us (join error -0.10 mV), enable 11.7 us, pad recovery 10.7 us, ``mux_drop`` 39.8 mV, and every locked row met. At the crossing ff_hot_lv (``make crossings``) enable reads 8.02 us and settling 7.49 us. Fixed.
    * - 28
      - Sixteen decks tied the unread channels' reference pins to ground, which turns those sources fully on (about 0.14 mA at ss_cold with the pin at 5.3 V, 0.64 mA at tt).
      - medium
@@ -218,31 +218,31 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - medium
      - Belongs to the core's redrawing as a two-dimensional common-centroid array with g2 on a thin upper-metal trunk, which is not done yet.
      - The core's area and ``line_tau_200n``.
-     - RESULT29
+     - ``line_tau_200n`` reads 9.28 us at ss_hot_lv and 9.17 us at ff_hot (CI run of 311883b) and stands in ``signoff/pending``; the core's area is still 55,596 um2. Open.
    * - 30
      - The pending crossing rows carried figures read before the core's redraw.
      - low
      - The crossings are run again on this circuit, and each pending crossing row gives the figure of this tree.
      - ``make crossings``, which writes ``doc/crossings.rst``.
-     - RESULT30
+     - ``make crossings`` on commit e0fa795 ran 65 runs in 17.7 minutes with no failure and no missed row, so no crossing row is left in ``signoff/pending``. Fixed.
    * - 31
      - The mode change was read with the pad at 2.3 V only. With the pad at 2.8 V and vsen at 0.2 V the peak into vsen read 0.28 mA at fs_cold_hv.
      - low
      - The ``vsense_mode`` bench runs the mode change with the pad at 1.8 V and at 2.8 V and prints the worst.
      - ``vsense_mode_change`` at five corners.
-     - RESULT31
+     - 0.10 to 0.253 mA over the five corners, worst at fs_cold_hv with the pad at 2.8 V (CI run of 311883b). Met.
    * - 32
      - On a constant bias the pad hold, C (vdd - V_trip) / (0.1 I_b), would double at 5.5 V (about 20 us at fs_cold_hv) and break ``pad_recovery`` and ``pad_recovery_recommit``.
      - high
      - det is charged to a clamp of three NMOS diodes rather than to vdd, and falls through 1.5 Mohm of res_xhigh_po into 4 pF to the trip of a current-loaded NMOS. Clamp and trip both follow the NMOS threshold, so the hold is about RC ln(3), independent of vdd and of the reference. A timer extended by a copy of the boost pair met the rows but formed a latch that left DC solutions unconverged (the design failures).
      - ``pad_recovery`` and ``pad_recovery_recommit`` at five corners, and the hold printed by the ``padstep`` bench (``hold_us``).
-     - RESULT32
+     - The hold reads 8.1 us at ff_hot to 12.5 us at fs_cold_hv, ``pad_recovery`` 6.4 to 12.7 us and ``pad_recovery_recommit`` 9.0 to 12.8 us at the five corners (CI run of 311883b). Fixed.
    * - 33
      - The join-error budget did not close (a 1 mV systematic budget plus twice the random sigma gives about 21 us), and a DC offset row on the drawn copier would read the same as the schematic.
      - high
      - Own row ``copier_join_error``, the systematic join error within 0.7 mV at every corner, printed by the settling bench. The transient row on the drawn block belongs to the precharge block's drawing, which is not done yet.
      - ``copier_join_error`` at five corners and ``settling_mismatch`` (30 samples at tt).
-     - RESULT33
+     - Join error -0.10 to 0.23 mV at the five corners. ``settling_mismatch`` reads 8.0 to 13.9 us over CI's 30 samples with a join-error sigma of 0.32 mV (CI run of 311883b). The row on the drawn block is open.
    * - 34
      - The ESD diode cards (``_esd``) cannot pass LVS, because Magic extracts the plain pd2nw and pw2nd diodes, 1.54 times off in area.
      - high
@@ -260,6 +260,6 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - high
      - The source's cascodes sit in wells tied to their own sources, so the output cascode's drain-to-well current returns through the mirror's branch instead of reaching the pin. Every bench prints the pin current it ran at.
      - The pin-current print in every deck, and the settling rows at ss_cold and ss_hot_lv read again.
-     - RESULT36
+     - Every bench prints its pin current, within 0.44% of the stated current in every run (worst 50.22 nA for 50 nA at ss_hot_lv). On the resistor bias the corrected sources moved ``settling`` at ss_hot_lv from 25.83 to 33.99 us and ``line_tau_200n`` from 7.58 to 9.23 us there, and ss_cold's rows moved by less than 0.3 us. Fixed.
 
 Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, and rows 32 to 36 from the review of the plan for every operating point and the drawn blocks.

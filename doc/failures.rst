@@ -51,7 +51,7 @@ Rows ``settling``, ``enable_settling``, ``pad_recovery`` and ``copier_join_error
 8. The first pad hold on the reference, with det charged to a clamp of three NMOS diodes instead of vdd and drained by a fifth of a reference unit: the hold read 3.7 us at ff_hot (``pad_recovery`` 27.6 us) and 16.7 us at fs_cold_hv (``padstep`` bench at each corner). The clamp falls with the threshold while the reference current rises with temperature, so the two compound.
 9. Kept: the same clamp, drained by 1.5 Mohm of res_xhigh_po into 4 pF, so the hold is RC ln(V_clamp / V_trip), where clamp and trip both follow the NMOS threshold. The hold reads 8.1 us at ff_hot to 12.5 us at fs_cold_hv, ``pad_recovery`` 6.4 to 12.7 us and ``pad_recovery_recommit`` 9.0 to 12.8 us (``padstep`` and ``recommit`` benches at the five corners). ngspice gives res_xhigh_po no temperature coefficient, so the hold's spread over temperature in silicon is not simulated.
 
-With attempts 1 and 9 kept, the reference runs at about 2.4 uA a unit at tt. Over the 30 mismatch samples at tt (``signoff sim signoff/jura_probe.toml settling --corner tt -j 2``, with attempt 6's pad hold, which does not act in that case) settling took 8.02 to 18.29 us, with a join-error sigma of 0.41 mV against about 0.31 mV on the resistor bias, so the copier's random offset has less margin than before.
+With attempts 1 and 9 kept, the reference runs at about 2.4 uA a unit at tt. Over the 30 mismatch samples at tt (``signoff sim signoff/jura_probe.toml settling --corner tt -j 2``, with attempt 6's pad hold, which does not act in that case) settling took 8.02 to 18.29 us, with a join-error sigma of 0.41 mV against about 0.31 mV on the resistor bias, On the kept design, with the wider steering switches beside it, CI's 30 samples read 8.0 to 13.9 us with a join-error sigma of 0.32 mV (CI run of 311883b), so the larger spread of that earlier draw was not repeated.
 
 Steering switch drop at ss_hot_lv
 ---------------------------------
@@ -173,7 +173,7 @@ With these, CI took 35.9 minutes on a clean clone of db44d60: 28 minutes for the
 8. The voltage-sense channel's mode-change bench first ran its 50 us transient with a print step of 1 ns, which ngspice also takes as the largest time step, and cost 340 s a corner in CI. It now runs with a 20 ns step and isolated pulse sources that put a time point every 0.1 ns through the 60 ns after each frame's edges, where the gate's closing dumps its inner node into vsen in well under a nanosecond: 0.169 mA at tt, the same to three digits with points every 0.05 ns, against 0.142 mA at a 1 ns step and 0.119 mA at 2 ns (``signoff sim signoff/jura_probe.toml vsense_mode --corner tt --schematic``).
 9. The strike's row is listed first among our own rows, since its ff_hot run (about 5 minutes) had started last.
 
-With these and the voltage-sense channel's benches, CI took 29.9 minutes on a clean clone of fe16343 (before items 8 and 9) and 24.9 minutes on a clean clone of 3c70d3e (21.4 minutes for the port's rows and 3.4 for its planted faults).
+With these and the voltage-sense channel's benches, CI took 29.9 minutes on a clean clone of fe16343 (before items 8 and 9) and 24.9 minutes on a clean clone of 3c70d3e (21.4 minutes for the port's rows and 3.4 for its planted faults). At five corners, with the precharge reference (whose DC points no longer fall back to gmin stepping as often, so the gain sweeps run in 3 to 4 minutes a corner), CI took 29.0 minutes on a clean clone of 311883b.
 
 False DC points in the comparison bench
 ---------------------------------------

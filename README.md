@@ -16,7 +16,7 @@ iin0..3 (sourced) --------------------------------------> steering_mux -nin-> pr
 
 ## Results
 
-Every row at each corner, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit 3c70d3e, whose circuits, benches and model are those of this tree (SIGNOFF PASS for the core, SIGNOFF OPEN for the port with `line_tau_200n` pending, 24.9 minutes for the whole of CI on this 8-core machine, with an empty HOME). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
+Every row at each of the five corners, the worst value there, from `signoff run signoff/jura_probe.toml` and `signoff run signoff/drccm_core.toml` as `.ci/run` ran them on a clean clone of commit 311883b (SIGNOFF PASS for the core, SIGNOFF OPEN for the port with `line_tau_200n` pending, 29.0 minutes for the whole of CI on this 8-core machine, with an empty HOME). The table is written by `doc/datasheet_table.py` from those runs' values, and the datasheet holds the same table. "transistors, extracted core" is the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance; "model" compares the Verilog-A model with that transistor path; "RTL and gates" is the controller's testbench and reset test in Icarus; "routed layout" is the controller after the OpenROAD flow.
 
 <!-- rows written by doc/datasheet_table.py -->
 | row | limit | tt | ss_cold | fs_cold_hv | ff_hot | ss_hot_lv | from | status |
@@ -27,7 +27,7 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | gain_max | at most 10.15 | 10.002 | 10 | 10.002 | 10.003 | 10.001 | transistors, extracted core | met |
 | gain_200n_min | at least 9.8 | 10.004 | 10.002 | 10.003 | 10.002 | 10 | transistors, extracted core | met |
 | gain_200n_max | at most 10.2 | 10.004 | 10.002 | 10.003 | 10.002 | 10.001 | transistors, extracted core | met |
-| pad_flatness | at most 0.5 % | 3.1514e-05 | 1.2735e-05 | 2.5081e-05 | 4.6515e-05 | 8.0122e-05 | transistors, extracted core | met |
+| pad_flatness | at most 0.5 % | 3.1517e-05 | 1.2729e-05 | 2.508e-05 | 4.6512e-05 | 8.0114e-05 | transistors, extracted core | met |
 | gain_mismatch | at most 0.005 | 0.0031458 |  |  |  |  | transistors, extracted core | met |
 | pad_leakage | at most 20 nA |  |  |  | 8.2417 |  | transistors, extracted core | met |
 | settling | at most 20 us | 8.035 | 8.222 | 8.027 | 8.054 | 8.01 | transistors, extracted core | met |
@@ -50,7 +50,7 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | gain100_calibrated | at most 0.7 % | 0.55026 |  |  |  |  | transistors, extracted core | met |
 | settling100 | at most 100 us | 30.03 | 48.12 | 30.02 | 30.05 | 50.49 | transistors, extracted core | met |
 | mux_pin_step100 | at most 500 mV | 122.39 | 53.632 | 137.47 | 153.93 | 55.199 | transistors, extracted core | met |
-| model_agreement100 | at most 0.3 % | 0.02488 | 0.0354 | 0.03043 | 0.02295 | 0.0354 | transistors, extracted core | met |
+| model_agreement100 | at most 0.3 % | 0.02489 | 0.0354 | 0.03043 | 0.02295 | 0.0354 | transistors, extracted core | met |
 | vsense_error | at most 1 mV | 0.3731 | 0.22593 | 0.42095 | 0.56192 | 0.29753 | transistors, extracted core | met |
 | vsense_isolation | at most 1 nA |  |  |  | 0.14744 |  | transistors, extracted core | met |
 | vsense_misuse | at most 0.3 mA | 0.18431 | 0.097318 | 0.18829 | 0.21639 | 0.083471 | transistors, extracted core | met |
@@ -60,7 +60,7 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | gain_quiet_max | at most 10.15 | 10.002 | 10 | 10.002 | 10.003 | 10.001 | transistors, extracted core | met |
 | gain_quiet_200n_min | at least 9.8 | 10.004 | 10.002 | 10.003 | 10.002 | 10 | transistors, extracted core | met |
 | gain_quiet_200n_max | at most 10.2 | 10.004 | 10.002 | 10.003 | 10.002 | 10.001 | transistors, extracted core | met |
-| input_loss | at most 0.4 nA | 0.058854 | 0.049887 | 0.046797 | 0.0424 | 0.027011 | transistors, extracted core | met |
+| input_loss | at most 0.4 nA | 0.058854 | 0.049886 | 0.046792 | 0.042399 | 0.027012 | transistors, extracted core | met |
 | enable_settling | at most 20 us | 8.03 | 13.21 | 8.049 | 8.039 | 11.7 | transistors, extracted core | met |
 | pad_recovery | at most 20 us | 10.4 | 9.697 | 12.72 | 6.438 | 10.67 | transistors, extracted core | met |
 | en_h_without_vddl | at most 0.5 V | 2.0189e-05 | 1.5777e-05 | 1.5925e-05 | 2.846e-05 | 3.195e-05 | transistors, extracted core | met |
@@ -79,8 +79,8 @@ Every row at each corner, the worst value there, from `signoff run signoff/jura_
 | settling_mismatch | at most 20 us | 13.92 |  |  |  |  | transistors, extracted core | met |
 | pad_recovery_recommit | at most 20 us | 10.41 | 9.66 | 12.76 | 9.032 | 10.65 | transistors, extracted core | met |
 | copier_join_error | -0.7 to 0.7 mV | 0.0402 | 0.2311 | 0.0376 | 0.1914 | -0.0964 | transistors, extracted core | met |
-| reference_startup | at most 2 us | 0.4968 | 0.57713 | 0.54192 | 0.34469 | 0.33817 | transistors, extracted core | met |
-| core_gain | at most 1.5 % | 0.018223 | 0.028354 | 0.016695 | 0.053013 | 0.024766 | drawn core alone | met |
+| reference_startup | at most 2 us | 0.49681 | 0.57713 | 0.54189 | 0.34469 | 0.33817 | transistors, extracted core | met |
+| core_gain | at most 1.5 % | 0.018224 | 0.028354 | 0.016696 | 0.053013 | 0.024766 | drawn core alone | met |
 | core_gain100 | at most 2 % | 0.065328 | 0.099343 | 0.081896 | 0.2692 | 0.27241 | drawn core alone | met |
 <!-- end of rows -->
 
