@@ -173,7 +173,7 @@ With these, CI took 35.9 minutes on a clean clone of db44d60: 28 minutes for the
 8. The voltage-sense channel's mode-change bench first ran its 50 us transient with a print step of 1 ns, which ngspice also takes as the largest time step, and cost 340 s a corner in CI. It now runs with a 20 ns step and isolated pulse sources that put a time point every 0.1 ns through the 60 ns after each frame's edges, where the gate's closing dumps its inner node into vsen in well under a nanosecond: 0.169 mA at tt, the same to three digits with points every 0.05 ns, against 0.142 mA at a 1 ns step and 0.119 mA at 2 ns (``signoff sim signoff/jura_probe.toml vsense_mode --corner tt --schematic``).
 9. The strike's row is listed first among our own rows, since its ff_hot run (about 5 minutes) had started last.
 
-With these and the voltage-sense channel's benches, CI took 29.9 minutes on a clean clone of fe16343 (before items 8 and 9) and 24.9 minutes on a clean clone of 3c70d3e (21.4 minutes for the port's rows and 3.4 for its planted faults). At five corners, with the precharge reference (whose DC points no longer fall back to gmin stepping as often, so the gain sweeps run in 3 to 4 minutes a corner), CI took 29.0 minutes on a clean clone of 311883b.
+With these and the voltage-sense channel's benches, CI took 29.9 minutes on a clean clone of fe16343 (before items 8 and 9) and 24.9 minutes on a clean clone of 3c70d3e (21.4 minutes for the port's rows and 3.4 for its planted faults). At five corners, with the precharge reference, CI took 29.0 minutes on a clean clone of 311883b (26.0 minutes for the port's rows and 2.9 for its planted faults).
 
 False DC points in the comparison bench
 ---------------------------------------
