@@ -106,28 +106,27 @@ xout_hold out_mid phold g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.
 * into triode. phold then holds the line as in the pre window: join open and the copier driving
 * g2, so that the charge that N2's gate gives back as x recovers lands on the copier and not on
 * N1's 200 nA. When out comes back, det falls through its resistor, which holds phold for a further
-* few microseconds while the boost refills the N4 gate and x recovers, and the line is then
-* handed over as at the end of pre.
+* 8 to 13 us while the boost refills the N4 gate and x recovers, and the line is then handed over
+* as at the end of pre.
 * out, not x, is sensed: in regulation x sits within some 70 mV of the line level, which a
 * trial comparator on x crossed at fs_cold_hv above 14 uA and latched the join open there,
 * while out stays above 1.7 V inside the pad window.
 * det is charged to a clamp of three NMOS diodes, not to vdd, and falls through a resistor to the
-* trip of a current-loaded NMOS. Clamp and trip both move with the NMOS threshold, so the hold is
-* RC ln(3) or so from 3.0 V to 5.5 V and from -40 C to 125 C. A current sink from the reference
-* in place of the resistor gave 3.7 us at ff_hot and 16.7 us at fs_cold_hv. A hold timer that was extended while a copy of the boost
-* pair saw x below the line formed a latch that left DC operating points and sweeps unconverged.
+* trip of a current-loaded NMOS. Clamp and trip both follow the NMOS threshold, so the hold does
+* not move with vdd or with the reference. Keep the timer free of feedback from phold: a latch
+* there left DC operating points and sweeps unconverged.
 xsense_n sensed out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips with out near the NMOS threshold, 0.7 V or more below the window
 xsense_src sensed biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
 xsense_off sensed en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; sensed low while the port is off
 xsinv_p sensedb sensed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
 xsinv_n sensedb sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; inverter
 xdet_up det sensedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; 4 to 17 uA, charges det within about 1 us of out falling and feeds the clamp while the pad is out of the window
-xclamp_a det det clamp_a vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; three diodes near threshold hold det at 2.3 to 2.9 V from 3.0 V to 5.5 V
+xclamp_a det det clamp_a vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; three diodes near threshold, about three NMOS thresholds on det
 xclamp_b clamp_a clamp_a clamp_b vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
 xclamp_c clamp_b clamp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
-rdet det vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=230 ; about 1.5 Mohm, discharges det from the clamp to the trip in RC ln(3), about 7 us
+rdet det vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=230 ; about 1.5 Mohm, with xdet_cap a hold of about RC ln(3)
 xdet_reset det en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
-xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF
+xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF, so rdet stays under 250 um of res_xhigh_po
 xphinv_src pholdb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current, so det trips near the NMOS threshold
 xphinv_off pholdb en_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds pholdb high while the port is off and the reference with it
 xphinv_n pholdb det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; input of the current-loaded inverter
