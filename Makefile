@@ -1,5 +1,6 @@
 # JURA-PROBE
 
+DRAWN := drccm_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
 SEED300 ?= 7
@@ -47,9 +48,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the drawn DRCCM core, redrawn every time since it takes a second
+# the drawn blocks and their LEF abstracts, redrawn every time since it takes seconds
 layout:
-	$(LAYOUT_PYTHON) layout/drccm_core.py build/gds/drccm_core.gds
+	@for cell in $(DRAWN); do \
+	  $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds && \
+	  mkdir -p build/lef && $(LAYOUT_PYTHON) layout/lef.py build/gds/$$cell.gds build/lef/$$cell.lef || exit 1; \
+	done
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png --width 600
