@@ -1,7 +1,7 @@
 # DRCCM core layout on SKY130, drawn with klayout.db (all sizes in um)
 import sys
 
-from devices import BAR, GATE_CONTACT, STRIP, TAP, Drawing, Island, guard_ring, tap_strip, write_gds
+from devices import STRIP, TAP, Drawing, Island, guard_ring, tap_strip, write_gds
 
 
 # Every mirror device is one island of two fingers (source, gate, drain, gate, source in y).
@@ -31,7 +31,8 @@ PC_NEAR, PC_FAR = 0.19, 0.36
 POLY_END = 0.13
 
 # centre of the array, rows top down; a N1a, b N1b, 5 N5, 3 N3, 2 N2, d dummy.
-# The centroids of N1, N5 and N3 all fall on N1a, and N2 fills the other 96 places.
+# The centroids of N1, N5 and N3 all fall on N1a, and N2 takes every other place. The dummy
+# over N1a fills the 117th place, which moves N2's centroid by a hundredth of a row.
 CENTRE = [
     "2bbdbb3",
     "5b3a552",
@@ -77,6 +78,7 @@ def runs(nets):
 class Array:
     def __init__(self, d):
         self.d = d
+        self.bottom_dummy = 0.0
         self.grid = roles()
         self.plan_gates()
         self.plan_columns()
@@ -130,7 +132,6 @@ class Array:
 
     def draw(self):
         d = self.d
-        self.bottom_dummy = 0.0
         self.top_dummy = self.row_y(ROWS)
         self.top = self.top_dummy + 2 * STRIP + DUMMY_L
         columns = range(-1, COLUMNS + 1)
@@ -151,13 +152,16 @@ class Array:
                     bottom = y0 + strip * (FINGER_L + STRIP)
                     edge = column in (-1, COLUMNS)
                     self.strip(column, bottom, mcon=not (strip == 1 and edge), few=edge)
+        # Each dummy row is one island across the array, its strips on local interconnect to the
+        # edge bars. An island a column gave 82 dummies whose terminals the extraction's network
+        # reduction meshed with the source bands into 6,000 more vss resistors.
         for y0 in (self.bottom_dummy, self.top_dummy):
-            for column in columns:
-                d.box("diff", self.x0[column], y0, self.x1[column], y0 + 2 * STRIP + DUMMY_L)
+            d.box("diff", self.x0[-1], y0, self.x1[COLUMNS], y0 + 2 * STRIP + DUMMY_L)
             for bottom in (y0, y0 + STRIP + DUMMY_L):
-                # dummy rows: strips joined in local interconnect to the edge bars
-                for column in columns:
-                    self.strip(column, bottom, mcon=False, few=True)
+                x = self.x0[-1] + 1.0
+                while x < self.x1[COLUMNS] - 1.0:
+                    d.box("licon", x - 0.085, bottom + 0.06, x + 0.085, bottom + 0.23)
+                    x += 6.0
                 d.box("li", self.left, bottom + 0.06, self.right, bottom + 0.23)
             d.box("poly", self.x0[-1] - PC_FAR - 0.05, y0 + STRIP, self.x1[COLUMNS] + PC_FAR + 0.05, y0 + STRIP + DUMMY_L)
             self.poly_contact(self.x0[-1], "left", y0 + STRIP + DUMMY_L / 2)
@@ -182,11 +186,9 @@ class Array:
                     low, high = self.finger_y(row, finger)
                     if side == "left":
                         d.box("poly", self.x0[column] - PC_FAR - 0.05, low, self.x1[column] + POLY_END, high)
-                    else:
-                        d.box("poly", self.x0[column] - POLY_END, low, self.x1[column] + PC_FAR + 0.05, high)
-                    if side == "left":
                         self.poly_contact(self.x0[column], "left", (low + high) / 2)
                     else:
+                        d.box("poly", self.x0[column] - POLY_END, low, self.x1[column] + PC_FAR + 0.05, high)
                         self.poly_contact(self.x1[column], "right", (low + high) / 2)
                 drain = self.drain_y(row)
                 if side == "left":
@@ -323,32 +325,22 @@ def draw(name="drccm_core"):
         y += BUS + (1.0 if net == "g2" else 0.4)
     channel_top = y
 
-    def drop(x, width, net, y_low):
-        # metal2 from y_low up to the net's bus, with a via2 on the bus
-        low, high = bus_y[net]
-        d.box("met2", x - width / 2, y_low - 0.16, x + width / 2, high)
-        d.box("via2", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
-
-    for (net, side), (x, y_low) in trunks.items():
-        drop(x, TRACK, net, y_low)
-    for (net, column), ys in array.tracks.items():
-        drop(array.x0[column] + SLOT[net], TRACK, net, min(ys))
-
     bus_x = {net: [] for net in BUS_ORDER}
-    for (net, side), (x, y_low) in trunks.items():
-        bus_x[net].append(x)
-    for (net, column) in array.tracks:
-        bus_x[net].append(array.x0[column] + SLOT[net])
 
-    def rise(x, width, net, y_high):
-        # metal2 from the net's bus up to y_high, with a via2 on the bus
+    def riser(x, width, net, y):
+        # metal2 between y and the net's bus, with a via2 on the bus
         low, high = bus_y[net]
-        d.box("met2", x - width / 2, low, x + width / 2, y_high)
+        d.box("met2", x - width / 2, min(y, low), x + width / 2, max(y, high))
         if width < 0.6:
             d.box("via2", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
         else:
             d.via2(x - width / 2, low, x + width / 2, high)
         bus_x[net] += [x - width / 2, x + width / 2]
+
+    for (net, side), (x, y) in trunks.items():
+        riser(x, TRACK, net, y - 0.16)
+    for (net, column), ys in array.tracks.items():
+        riser(array.x0[column] + SLOT[net], TRACK, net, min(ys) - 0.16)
 
     periphery_y = channel_top + 1.0
     middle = array.x0[COLUMNS // 2] + FINGER_W / 2
@@ -366,12 +358,12 @@ def draw(name="drccm_core"):
     d.cuts("mcon", *tap, 0.06, 0.06)
     d.box("met1", *tap)
     d.via1(tap[2] - 0.8, tap[1], tap[2], tap[3])
-    rise(tap[2] - 0.4, 0.8, "vss", tap[3])
+    riser(tap[2] - 0.4, 0.8, "vss", tap[3])
     for strip, net, x in ((1, "g1b", switch.x1 + 0.8), (2, "nin", switch.x1 + 1.6)):
         centre = switch.strip_centre(strip)
         d.box("met1", switch.x1, centre - 0.16, x + 0.16, centre + 0.16)
         d.box("via1", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
-        rise(x, TRACK, net, centre + 0.16)
+        riser(x, TRACK, net, centre + 0.16)
 
     # N4 right of the switches, gate contacts outward, source collector facing the centre
     n4_nf, n4_w, n4_l = 16, 25.0, 1.0
@@ -388,7 +380,7 @@ def draw(name="drccm_core"):
     collector = n4.collector_x()
     d.box("met1", collector[0], n4.strip_centre(0) - 0.4, collector[1], n4.strip_centre(n4_nf) + 0.4)
     d.via1(collector[0], n4.strip_centre(0) - 0.4, collector[1], n4.strip_centre(2) + 0.4)
-    rise((collector[0] + collector[1]) / 2, collector[1] - collector[0], "x", n4.strip_centre(2) + 0.4)
+    riser((collector[0] + collector[1]) / 2, collector[1] - collector[0], "x", n4.strip_centre(2) + 0.4)
     tap_strip(d, collector[1] + 0.4, periphery_y - 0.1, n4_bar[1] + 1.0, periphery_y + 0.6)
 
     # P1 and P2 left of the centre in their own well, AABB along y
@@ -404,9 +396,9 @@ def draw(name="drccm_core"):
     p_spine = (pmos.x0 + 4.0, pmos.x1 - 4.0)
     for k in reg_strips:
         pmos.strip_via1(k, *p_spine)
-    rise((p_spine[0] + p_spine[1]) / 2, p_spine[1] - p_spine[0], "reg", pmos.strip_centre(reg_strips[-1]) + 0.4)
+    riser((p_spine[0] + p_spine[1]) / 2, p_spine[1] - p_spine[0], "reg", pmos.strip_centre(reg_strips[-1]) + 0.4)
     d.via1(p_bar[0], pmos.y0 + STRIP, p_bar[1], pmos.y0 + STRIP + 1.0)
-    rise((p_bar[0] + p_bar[1]) / 2, p_bar[1] - p_bar[0], "bias", pmos.y0 + STRIP + 1.0)
+    riser((p_bar[0] + p_bar[1]) / 2, p_bar[1] - p_bar[0], "bias", pmos.y0 + STRIP + 1.0)
     p_collector = pmos.collector_x()
     d.box("met1", p_collector[0], pmos.y0 - 0.6, p_collector[1], pmos.y1 + 0.6)
     well = guard_ring(d, p_collector[0] - 0.6, pmos.y0 - 0.6, p_bar[1] + 0.6, pmos.y1 + 0.6,
