@@ -174,7 +174,7 @@ class Array:
             d.box("tap", self.left, bottom, self.right, top)
             d.box("psdm", self.left, bottom - 0.125, self.right, top + 0.125)
             d.box("li", self.left, bottom + 0.04, self.right, top - 0.04)
-            self.sparse_contacts(bottom + TAP_ROW / 2)
+            self.tap_contacts(bottom + TAP_ROW / 2)
             low = bottom - TAP_SPACE - STRIP
             high = bottom + TAP_ROW + TAP_SPACE + STRIP
             d.box("met1", self.left - TAP, low, self.right + TAP, high)
@@ -247,13 +247,13 @@ class Array:
         d.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         d.box("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
 
-    def sparse_contacts(self, y):
-        # A contact every 3 um is plenty for a tap that carries no current, and a row of them
-        # every 0.34 um added tens of thousands of resistors to the extracted vss net.
+    def tap_contacts(self, y):
+        # A tap row carries no current, so it has a contact every 3 um and reaches metal through
+        # the ring alone. Contacts every 0.34 um added tens of thousands of resistors to the
+        # extracted vss net, and contacts up to the source bands another 2,000.
         x = self.left + 0.5
         while x < self.right - 0.5:
-            for layer in ("licon", "mcon"):
-                self.d.box(layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            self.d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
             x += 3.0
 
     def strip(self, column, bottom, mcon=True, few=False):
