@@ -157,16 +157,16 @@ Row ``line_tau_200n``, 9 us: the joined line's capacitance (nin and g2) over gm1
 
 Compact core
 ------------
-The core's area (at most 30,000 um2 in the plan), its g2 wiring (at most 0.5 pF) and ``line_tau_200n``. The core is now three rows of 39 two-finger islands. N1a sits at the centre with N1b, N5 and N3 round it on one centroid, N2 takes every other place, and a gate net runs from island to island in poly along a row, so most of g2 has no metal at all. Tap rows between the island rows carry the source bands in metal1. The cell is 174.95 by 126.44 um (22,121 um2 against 55,596), g2 carries 312 fF of wiring (213 fF to vss, 86 fF to x and 13 fF to the rest) and nin 51 fF, read from the extracted netlist of ``signoff run signoff/drccm_core.toml``. That run reads ``core_gain`` at 0.028 to 0.056% and ``core_gain100`` at 0.220 to 0.272% over the five corners, and the strap fault at 2.81 to 3.65%.
+The core's area (at most 30,000 um2 in the plan), its g2 wiring (at most 0.5 pF) and ``line_tau_200n``. The core is now three rows of 39 two-finger islands. N1a sits at the centre with N1b, N5 and N3 round it on one centroid, N2 takes every other place, and a gate net runs from island to island in poly along a row, so most of g2 has no metal at all. The source bands run in metal1 over the tap rows between the island rows. The cell is 174.95 by 126.44 um (22,121 um2 against 55,596), g2 carries 312 fF of wiring (213 fF to vss, 86 fF to x and 13 fF to the rest) and nin 51 fF, read from the extracted netlist of ``signoff run signoff/drccm_core.toml``. That run reads ``core_gain`` at 0.028 to 0.056% and ``core_gain100`` at 0.220 to 0.272% over the five corners, and the strap fault at 2.81 to 3.65%.
 
 1. Tap rows 0.42 um wide with their contacts 0.125 um in from the edges. Magic's latchup rule LU.2 flagged 108 points across the middle of the top island row, 14.93 um from the nearest tap contact, where the rule's grow reaches 14.915 um (``signoff run signoff/drccm_core.toml --only drc``).
 2. Tap rows 0.29 um wide. Magic regenerates the tip implant 0.185 um off every tap, which left 0.66 um between neighbouring rows against the 0.7 um of hvntm.2 (both decks). Rows of 0.33 um with their contacts 0.08 um in pass both rules, and the middle of an island stands 14.885 um from a contact.
 3. The tap rows contacted every 0.34 um. The extracted netlist held 54,751 resistors, 53,395 of them on vss. With a contact every 3 um vss kept 10,879, and the gain bench took 7.0 minutes at ss_cold (``signoff sim signoff/jura_probe.toml gain --corner ss_cold``).
-4. Two contacts instead of ten on every source strip, or the guard ring contacted every 3 um: 11,172 and 11,409 resistors on vss, so neither was kept. The count follows the terminals on vss, which the extraction's network reduction meshes together, and the dummy rows, drawn as an island a column, put 82 one-finger dummies among them.
+4. Two contacts instead of ten on every source strip, or the guard ring contacted every 3 um: 11,172 and 11,409 resistors on vss, so neither was kept. The count followed the terminals on vss rather than the contacts, since the extraction's network reduction meshes the terminals of one net together, and the dummy rows, drawn as an island a column, put 82 one-finger dummies among them.
 5. Each dummy row as one island across the array: 4,612 resistors on vss and 5,968 in all, against 4,202 for the core before. The gain bench took 4.5 minutes at ss_cold, against 3.7 minutes for the core before in a run beside it. Kept.
-6. No contacts from the tap rows up to the source bands, so a tap row reaches metal through the ring alone: 2,442 resistors on vss and 3,798 in all. Kept.
+6. No contacts from the tap rows up to the source bands, so a tap row reaches metal through the ring alone: 2,442 resistors on vss and 3,798 in all. The gain bench took 2.9 minutes at ss_cold, against 3.1 minutes for the core before in a run beside it. Kept.
 
-The strap fault moved to the new drawing. The source strap over the upper fingers of the 17 N2 instances at the left end of the top row stops short of its band and returns through 36 um of local interconnect, about 2.6 kohm, to the guard ring. That strap carries half the current of 8.5% of N2, against all the current of 10% before, so the path is longer than the few hundred ohms of the old fault.
+The strap fault moved to the new drawing. The source strap over the upper fingers of the 17 N2 instances at the left end of the top row stops short of its band and returns through 36 um of local interconnect, about 2.6 kohm, to the guard ring. That strap carries 8.5% of N2's current (the upper halves of 17 instances), against 10% before, so its path is longer than the few hundred ohms of the old fault.
 
 CI time with the redrawn core
 -----------------------------
