@@ -1,6 +1,6 @@
 # JURA-PROBE
 
-DRAWN := drccm_core
+DRAWN := drccm_core precharge
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
 SEED300 ?= 7

@@ -36,7 +36,7 @@ xref_nb1 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=
 xref_nb2 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xref_nb1
 xref_nb3 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xref_nb1
 xref_nb4 biasp ref_gate ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=18 pd=42.4 ps=63.6 ; as xref_nb1
-xrref ref_source vss vss sky130_fd_pr__res_high_po w=1 l=80 ; about 27 kohm, 2.4 uA a unit at tt, 1.6 to 3.9 uA over the corners
+xrref ref_source vss vss sky130_fd_pr__res_high_po w=0.69 l=54.865 ; about 26.4 kohm on one of the kit's drawable widths, 2.3 uA a unit at tt, 1.6 to 3.9 uA over the corners
 
 * start-up
 * While the port is off, start_gate is held at vss. At an enable the injector lifts ref_gate
@@ -124,7 +124,11 @@ xdet_up det sensedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as
 xclamp_a det det clamp_a vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; three diodes near threshold, about three NMOS thresholds on det
 xclamp_b clamp_a clamp_a clamp_b vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
 xclamp_c clamp_b clamp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
-rdet det vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=230 ; about 1.5 Mohm, with xdet_cap a hold of about RC ln(3)
+* rdet is drawn as four segments of 57.5 um joined on metal1
+rdet_a det det_r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5 ; about 1.5 Mohm in all, with xdet_cap a hold of about RC ln(3)
+rdet_b det_r2 det_r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5
+rdet_c det_r2 det_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5
+rdet_d vss det_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5
 xdet_reset det en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
 xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF, so rdet stays under 250 um of res_xhigh_po
 xphinv_src pholdb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current, so det trips near the NMOS threshold
@@ -141,13 +145,5 @@ xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6
 xboost_tail boost_tail biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; one reference unit
 xboost_x g4 x boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; W/L 0.125, 160 times weaker than xboost_ref
 xboost_ref vss cout boost_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; takes the tail until x is about 0.2 V below the line level
-
-* estimated wires
-cwire_tail tail vss 40f
-cwire_top top vss 30f
-cwire_pcas pcas vss 20f
-cwire_cout cout vss 30f
-cwire_biasp biasp vss 30f
-cwire_ref_gate ref_gate vss 10f
 
 .ends precharge

@@ -219,3 +219,115 @@ def write_gds(d, path):
     d.layout.write(path)
     outline = d.cell.dbbox()
     print(f"{path}: {outline.width():.2f} x {outline.height():.2f} um")
+
+
+# upper metals, poly resistors and the MIM capacitor
+LAYERS.update({
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "poly_rs": (66, 13),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
+})
+LABELS.update({"met4": (71, 5)})
+CUTS.update({"via3": (0.20, 0.20)})
+
+RES_HEAD = 2.2        # poly beyond the resistor body, room for one 2.0 um licon slot
+MIM_MARGIN = 0.3      # capm enclosure of its via3 array
+
+
+class SplitIsland(Island):
+    """An Island whose gates are contacted on either side, one side for each finger."""
+
+    def __init__(self, drawing, x0, y0, width, length, sides, pmos=False):
+        self.sides = sides
+        super().__init__(drawing, x0, y0, width, length, len(sides), "left", pmos)
+
+    def draw(self):
+        d = self.drawing
+        self.strip_width = STRIP
+        d.box("diff", self.x0, self.y0, self.x1, self.y1)
+        implant = "psdm" if self.pmos else "nsdm"
+        d.box(implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if not self.pmos:
+            d.box("hvntm", self.x0 - 0.185, self.y0 - 0.185, self.x1 + 0.185, self.y1 + 0.185)
+        for k in range(self.nf + 1):
+            bottom, top = self.strip_y(k)
+            centre = (bottom + top) / 2
+            d.cuts("licon", self.x0, bottom, self.x1, top, 0.12, 0.06)
+            d.box("li", self.x0 + 0.04, centre - 0.085, self.x1 - 0.04, centre + 0.085)
+            d.cuts("mcon", self.x0 + 0.04, centre - 0.085, self.x1 - 0.04, centre + 0.085, 0.06, 0)
+            # metal1 kept off the gates, to keep the gate nets light
+            d.box("met1", self.x0, bottom, self.x1, top)
+        offset = GATE_CONTACT[self.pmos]
+        # Each gate is contacted through a short neck at its middle, not along its whole length,
+        # to keep the poly over the well small.
+        neck = min(self.length, 0.6) / 2
+        for k, side in enumerate(self.sides):
+            bottom, top = self.gate_y(k)
+            middle = (bottom + top) / 2
+            edge, sign = (self.x0, -1) if side == "left" else (self.x1, 1)
+            d.box("poly", self.x0 - 0.2, bottom, self.x1 + 0.2, top)
+            d.box("poly", edge + sign * (offset + 0.25), middle - neck, edge, middle + neck)
+            inner, outer = edge + sign * offset, edge + sign * (offset + 0.17)
+            d.cuts("licon", inner, middle - neck, outer, middle + neck, 0, 0.1)
+            d.box("npc", edge + sign * (offset - 0.1), middle - neck + 0.015, edge + sign * (offset + 0.27),
+                  middle + neck - 0.015)
+            d.box("li", inner, middle - neck + 0.02, outer, middle + neck - 0.02)
+            d.cuts("mcon", inner, middle - neck + 0.02, outer, middle + neck - 0.02, 0, 0.1)
+
+    def side_bar(self, side):
+        # metal1 bar over the contacts of every gate on one side
+        fingers = [k for k, s in enumerate(self.sides) if s == side]
+        low, high = self.gate_y(fingers[0])[0], self.gate_y(fingers[-1])[1]
+        start = GATE_CONTACT[self.pmos] - 0.03
+        if side == "left":
+            x0, x1 = self.x0 - start - BAR, self.x0 - start
+        else:
+            x0, x1 = self.x1 + start, self.x1 + start + BAR
+        self.drawing.box("met1", x0, low, x1, high)
+        return x0, x1, low, high
+
+
+def via3(d, x0, y0, x1, y1):
+    d.cuts("via3", x0, y0, x1, y1, 0.09, 0.09)
+
+
+def poly_resistor(d, x0, y0, length, width):
+    """Straight poly resistor along x, body from x0 to x0 + length; returns its two metal1 head pads.
+
+    The implant and resistor markers are left to resistor_marks, which covers a whole group."""
+    d.box("poly", x0 - RES_HEAD, y0, x0 + length + RES_HEAD, y0 + width)
+    d.box("poly_rs", x0, y0, x0 + length, y0 + width)
+    pads = []
+    for start in (x0 - RES_HEAD + 0.1, x0 + length + 0.1):
+        slot = (start, y0 + width / 2 - 0.095, start + 2.0, y0 + width / 2 + 0.095)
+        d.box("licon", *slot)
+        pad = (slot[0] - 0.08, min(y0, slot[1] - 0.08), slot[2] + 0.08, max(y0 + width, slot[3] + 0.08))
+        d.box("li", *pad)
+        d.cuts("mcon", *pad, 0.06, 0.0)
+        d.box("met1", *pad)
+        pads.append(pad)
+    return pads
+
+
+def resistor_marks(d, x0, y0, x1, y1, extra_high=False):
+    # one implant, NPC and resistor marker over a group of poly resistors (the poly's extent)
+    d.box("npc", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    d.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    d.box("urpm" if extra_high else "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+
+def mim(d, x0, y0, width, length):
+    """cap_mim_m3_1 of capm width x length at (x0, y0): metal3 bottom plate, metal4 top plate."""
+    d.box("met3", x0 - 0.5, y0 - 0.5, x0 + width + 0.5, y0 + length + 0.5)
+    d.box("capm", x0, y0, x0 + width, y0 + length)
+    d.box("met4", x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)
+    # via3 along the plate's edges only; the top plate's own spread is small at these sizes
+    m = MIM_MARGIN
+    for box in ((x0 + m, y0 + m, x0 + width - m, y0 + m + 1.0),
+                (x0 + m, y0 + length - m - 1.0, x0 + width - m, y0 + length - m),
+                (x0 + m, y0 + m + 1.4, x0 + m + 1.0, y0 + length - m - 1.4),
+                (x0 + width - m - 1.0, y0 + m + 1.4, x0 + width - m, y0 + length - m - 1.4)):
+        via3(d, *box)

@@ -1,0 +1,485 @@
+# precharge block layout on SKY130, drawn with klayout.db (all sizes in um)
+import sys
+
+from devices import (BAR, GATE_CONTACT, STRIP, TAP, Drawing, Island, SplitIsland, guard_ring, mim,
+                     poly_resistor, resistor_marks, tap_strip, via3, write_gds)
+
+
+# Every device terminal rises in metal2 to a metal1 track in the channel above its row. Nets that
+# reach more than one channel, and every port, run on a metal2 trunk left of the rows.
+WIRE = 0.5
+TRACK = 0.4
+TRACK_PITCH = 0.9
+TRUNK_PITCH = 1.0
+ROW_GAP = 3.0
+DEVICE_GAP = 1.2
+X0 = 2.0
+
+PORTS = ["nin", "g2", "x", "g4", "out", "cout", "follow", "pre_h", "preb_h", "en_h", "en_hb", "vdd", "vss"]
+
+# input pair: columns of xplus (A) and xminus (B) finger pairs, common centroid along x
+PAIR_COLUMNS = [("A", 4), ("B", 4), ("B", 5), ("A", 4), ("A", 5), ("B", 4), ("B", 4), ("A", 4)]
+PAIR_W, PAIR_L = 10.0, 10.0
+
+# load mirror columns, two pairs each, and the cascode halves in a row, both common centroid
+LOAD_COLUMNS = ["AB", "BA", "BA", "AB"]
+CASCODE_HALVES = "ABBA"
+
+# (name, finger width, length, fingers, gate, odd strips, even strips)
+ROW_TAIL = [
+    ("xtail_a", 10, 4, 4, "biasp", "tail", "vdd"),
+    ("xtail_b", 10, 4, 4, "biasp", "tail", "vdd"),
+    ("xpcas_diode", 4, 4, 1, "pcas", "pcas", "tail"),
+    ("xpcas_a", 10, 2, 4, "pcas", "top", "plus_drain"),
+    ("xpcas_b", 10, 2, 4, "pcas", "cout", "minus_drain"),
+]
+ROW_PMOS = [
+    ("xboost_ref", 10, 1, 2, "cout", "vss", "boost_tail"),
+    ("xboost_x", 1, 8, 1, "x", "g4", "boost_tail"),
+    ("xboost_tail", 10, 4, 1, "biasp", "boost_tail", "vdd"),
+    ("xref_pa", 10, 4, 1, "biasp", "biasp", "vdd"),
+    ("xref_pb", 10, 4, 1, "biasp", "ref_gate", "vdd"),
+    ("xcas_src_a", 10, 4, 1, "biasp", "vcas", "vdd"),
+    ("xcas_src_b", 10, 4, 1, "biasp", "vcas", "vdd"),
+    ("xoff_a", 1, 0.5, 1, "pre_h", "off_mid", "vdd"),
+    ("xoff_b", 1, 0.5, 1, "en_h", "biasp", "off_mid"),
+    ("xstart_en", 1, 0.5, 1, "en_hb", "start_source", "vdd"),
+    ("xstart_pre", 1, 0.5, 1, "preb_h", "start_source", "vdd"),
+    ("xstart_inject", 1, 4, 1, "start_gate", "ref_gate", "start_source"),
+    ("xstart_pull", 1, 4, 1, "biasp", "start_gate", "vdd"),
+    ("xsense_src", 1, 4, 1, "biasp", "sensed", "vdd"),
+    ("xsinv_p", 1, 0.5, 1, "sensed", "sensedb", "vdd"),
+    ("xdet_up", 1, 20, 1, "sensedb", "det", "vdd"),
+    ("xphinv_src", 1, 4, 1, "biasp", "pholdb", "vdd"),
+    ("xphinv_off", 1, 0.5, 1, "en_h", "pholdb", "vdd"),
+    ("xphbuf_p", 2, 0.5, 1, "pholdb", "phold", "vdd"),
+    ("xjoin_pa", 0.42, 8, 1, "pre_h", "join_mid", "vdd"),
+    ("xjoin_pc", 0.42, 8, 1, "phold", "join_mid2", "join_mid"),
+    ("xjoin_pb", 0.42, 8, 1, "en_hb", "join", "join_mid2"),
+]
+ROW_BIAS = [
+    ("xref_na", 10, 1, 4, "ref_gate", "ref_gate", "vss"),
+    ("xref_nb1", 10, 1, 4, "ref_gate", "biasp", "ref_source"),
+    ("xref_nb2", 10, 1, 4, "ref_gate", "biasp", "ref_source"),
+    ("xref_nb3", 10, 1, 4, "ref_gate", "biasp", "ref_source"),
+    ("xref_nb4", 10, 1, 4, "ref_gate", "biasp", "ref_source"),
+    ("xcas_diode", 12, 10, 1, "vcas", "vcas", "vss"),
+    ("xpcas_sink", 12, 10, 1, "vcas", "pcas", "vss"),
+    ("xclamp_a", 10, 1, 1, "det", "det", "clamp_a"),
+    ("xclamp_b", 10, 1, 1, "clamp_a", "clamp_a", "clamp_b"),
+    ("xclamp_c", 10, 1, 1, "clamp_b", "clamp_b", "vss"),
+]
+ROW_LINE = [
+    ("xjoin", 1, 0.5, 1, "join", "nin", "g2"),
+    ("xhold", 1, 2, 1, "en_hb", "g2", "vss"),
+    ("xout_pre", 2, 0.5, 1, "pre_h", "out_mid", "g2"),
+    ("xout_hold", 2, 0.5, 1, "phold", "out_mid", "g2"),
+    ("xout_en", 2, 0.5, 1, "en_h", "out_mid", "cout"),
+]
+ROW_NMOS = [
+    ("xjoin_na", 1, 0.5, 1, "pre_h", "join", "vss"),
+    ("xjoin_nb", 1, 0.5, 1, "en_hb", "join", "vss"),
+    ("xjoin_nc", 1, 0.5, 1, "phold", "join", "vss"),
+    ("xoff_c", 1, 0.5, 1, "en_hb", "ref_gate", "off_low"),
+    ("xoff_d", 1, 0.5, 1, "preb_h", "off_low", "vss"),
+    ("xstart_sink", 1, 4, 1, "ref_gate", "start_gate", "vss"),
+    ("xstart_reset_a", 1, 0.5, 1, "en_hb", "start_gate", "start_mid"),
+    ("xstart_reset_b", 1, 0.5, 1, "preb_h", "start_mid", "vss"),
+    ("xclear_a", 1, 0.5, 1, "preb_h", "top", "clear_mid"),
+    ("xclear_b", 1, 0.5, 1, "en_hb", "clear_mid", "vss"),
+    ("xsense_n", 1, 1, 1, "out", "sensed", "vss"),
+    ("xsense_off", 1, 0.5, 1, "en_hb", "sensed", "vss"),
+    ("xsinv_n", 1, 0.5, 1, "sensed", "sensedb", "vss"),
+    ("xdet_reset", 1, 0.5, 1, "en_hb", "det", "vss"),
+    ("xphinv_n", 1, 0.5, 1, "det", "pholdb", "vss"),
+    ("xphbuf_n", 1, 0.5, 1, "pholdb", "phold", "vss"),
+]
+
+# poly resistors: the reference's res_high_po between two dummies, and rdet in four segments
+RREF_W, RREF_L = 0.69, 54.865
+RDET_W, RDET_L, RDET_SEGMENTS = 0.35, 57.5, 4
+RES_PITCH = 1.6
+DUMMY_GAP = 1.0
+
+
+class Row:
+    def __init__(self, d, y0):
+        self.d = d
+        self.y0 = y0
+        self.top = y0
+        self.pins = []
+
+    def pin(self, net, x0, x1, y):
+        self.pins.append((net, x0, x1, y))
+
+    def extend(self, top):
+        self.top = max(self.top, top)
+
+
+def start_of(pmos):
+    return GATE_CONTACT[pmos] - 0.03
+
+
+def widen_strips(d, island):
+    # metal1 over short strips, to enclose their mcon
+    for k in range(island.nf + 1):
+        centre = island.strip_centre(k)
+        d.box("met1", island.x0, centre - 0.145, island.x1, centre + 0.145)
+
+
+def strip_half(island):
+    return max(island.strip_width, 0.29) / 2
+
+
+def via1_strip(d, island, k, x0, x1):
+    centre, half = island.strip_centre(k), strip_half(island)
+    d.cuts("via1", x0, centre - half, x1, centre + half, 0.085, 0.055)
+
+
+def spine_x(island, centre):
+    half = min(WIRE, island.width - 0.1) / 2
+    return centre - half, centre + half
+
+
+def mos(row, x, width, length, nf, gate, odd, even, pmos):
+    """Plain device from x: gate bar on the left, odd strips on a metal2 spine, even strips on a collector."""
+    d = row.d
+    x0 = x + start_of(pmos) + BAR
+    island = Island(d, x0, row.y0, width, length, nf, "left", pmos)
+    widen_strips(d, island)
+
+    bar = island.gate_bar()
+    top = island.gate_y(nf - 1)[1]
+    d.via1(bar[0], top - 0.5, bar[1], top)
+    row.pin(gate, bar[0], bar[1], top - 0.5)
+
+    half = strip_half(island)
+    collector = (island.x1 + 0.3, island.x1 + 0.3 + WIRE)
+    evens = list(range(0, nf + 1, 2))
+    for k in evens:
+        centre = island.strip_centre(k)
+        d.box("met1", island.x1, centre - half, collector[1], centre + half)
+    low = island.strip_y(0)[0]
+    high = max(island.strip_centre(evens[-1]) + half, low + 0.5)
+    d.box("met1", collector[0], low, collector[1], high)
+    d.via1(collector[0], high - 0.5, collector[1], high)
+    row.pin(even, collector[0], collector[1], high - 0.5)
+
+    spine = spine_x(island, (island.x0 + island.x1) / 2)
+    odds = list(range(1, nf + 1, 2))
+    for k in odds:
+        via1_strip(d, island, k, *spine)
+    row.pin(odd, spine[0], spine[1], island.strip_centre(odds[0]) - half)
+    row.extend(island.y1)
+    return collector[1], island
+
+
+def pair_column(row, x, role, pairs, group):
+    """One column of input pair fingers, all of xplus (A) or all of xminus (B), between two dummies tied to vdd."""
+    d = row.d
+    gate, drain = ("nin", "plus_drain") if role == "A" else ("follow", "minus_drain")
+    x0 = x + start_of(True) + BAR
+    dummy_height = PAIR_L + 2 * STRIP
+    bottom = Island(d, x0, row.y0, PAIR_W, PAIR_L, 1, "left", True)
+    island = SplitIsland(d, x0, row.y0 + dummy_height + DUMMY_GAP, PAIR_W, PAIR_L, ["left"] * (2 * pairs), pmos=True)
+    top = Island(d, x0, island.y1 + DUMMY_GAP, PAIR_W, PAIR_L, 1, "left", True)
+    for dummy, direction in ((bottom, "down"), (top, "up")):
+        dummy.tie_strip(0, "gate")
+        dummy.tie_strip(1, "gate")
+        bar = dummy.gate_bar()
+        group["dummies"].append((bar[0], bar[1], dummy.gate_y(0)[0] if direction == "down" else dummy.gate_y(0)[1], direction))
+
+    bar = island.side_bar("left")
+    d.via1(bar[0], bar[3] - 0.5, bar[1], bar[3])
+    row.pin(gate, bar[0], bar[1], bar[3] - 0.5)
+
+    # tail on the even strips through a collector on the right, drains on a spine
+    half = strip_half(island)
+    collector = (island.x1 + 0.3, island.x1 + 0.3 + WIRE)
+    for k in range(0, island.nf + 1, 2):
+        centre = island.strip_centre(k)
+        d.box("met1", island.x1, centre - half, collector[1], centre + half)
+    high = island.y1
+    d.box("met1", collector[0], island.y0, collector[1], high)
+    d.via1(collector[0], high - 0.5, collector[1], high)
+    row.pin("tail", collector[0], collector[1], high - 0.5)
+
+    spine = spine_x(island, (island.x0 + island.x1) / 2)
+    for k in range(1, island.nf + 1, 2):
+        via1_strip(d, island, k, *spine)
+    row.pin(drain, spine[0], spine[1], island.strip_centre(1) - half)
+    row.extend(top.y1)
+    return collector[1]
+
+
+def load_column(row, x, pattern):
+    """Two pairs of load fingers, gates on top, sources on vss, drains to load_a and load_b."""
+    d = row.d
+    x0 = x + start_of(False) + BAR
+    island = Island(d, x0, row.y0, PAIR_W, 20.0, 4, "left", False)
+    bar = island.gate_bar()
+    top = island.gate_y(3)[1]
+    d.via1(bar[0], top - 0.5, bar[1], top)
+    row.pin("top", bar[0], bar[1], top - 0.5)
+
+    half = strip_half(island)
+    collector = (island.x1 + 0.3, island.x1 + 0.3 + WIRE)
+    for k in (0, 2, 4):
+        centre = island.strip_centre(k)
+        d.box("met1", island.x1, centre - half, collector[1], centre + half)
+    high = island.strip_centre(4) + half
+    d.box("met1", collector[0], island.y0, collector[1], high)
+    d.via1(collector[0], high - 0.5, collector[1], high)
+    row.pin("vss", collector[0], collector[1], high - 0.5)
+
+    spines = {"A": spine_x(island, island.x0 + 2.5), "B": spine_x(island, island.x1 - 2.5)}
+    for pair, role in enumerate(pattern):
+        k = 2 * pair + 1
+        via1_strip(d, island, k, *spines[role])
+        row.pin("load_a" if role == "A" else "load_b", *spines[role], island.strip_centre(k) - half)
+    row.extend(island.y1)
+    return collector[1], island
+
+
+def pmos_group(row, x, place, sides=("left",)):
+    """PMOS devices in one n-well with an n-tap ring, the ring rising to vdd at its top left."""
+    d = row.d
+    group = {"dummies": []}
+    inner_x0 = x + 1.5
+    right = place(row, inner_x0 + 0.6, group)
+    ring_box = (inner_x0, row.y0 - 0.6, right + 0.6, row.top + 0.6)
+    outer = guard_ring(d, *ring_box, sides, n_type=True)
+    d.box("nwell", outer[0] - 0.33, outer[1] - 0.33, outer[2] + 0.33, outer[3] + 0.33)
+    for x0, x1, y, direction in group["dummies"]:
+        end = ring_box[3] + TAP / 2 if direction == "up" else ring_box[1] - TAP / 2
+        d.box("met1", x0, min(y, end), x1, max(y, end))
+    d.via1(inner_x0 - TAP, ring_box[3] - 0.5, inner_x0, ring_box[3])
+    row.pin("vdd", inner_x0 - TAP, inner_x0, ring_box[3] - 0.5)
+    row.extend(outer[3] + 0.33)
+    return outer[2] + 0.33
+
+
+def nmos_group(row, x, devices):
+    """NMOS devices in a line, a substrate tap strip before each."""
+    d = row.d
+    for name, width, length, nf, gate, odd, even in devices:
+        height = nf * length + (nf + 1) * STRIP
+        tap_strip(d, x, row.y0, x + TAP, row.y0 + max(height, 2.0))
+        right, _ = mos(row, x + TAP + 0.9, width, length, nf, gate, odd, even, False)
+        x = right + 0.6
+    tap_strip(d, x, row.y0, x + TAP, row.y0 + 2.0)
+    return x + TAP
+
+
+def pmos_line(devices):
+    def place(row, x, group):
+        for name, width, length, nf, gate, odd, even in devices:
+            right, _ = mos(row, x, width, length, nf, gate, odd, even, True)
+            x = right + DEVICE_GAP
+        return x - DEVICE_GAP
+    return place
+
+
+def ntap_strip(d, x0, y0, x1, y1):
+    d.box("tap", x0, y0, x1, y1)
+    d.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    d.cuts("licon", x0, y0, x1, y1, 0.12, 0.12)
+    d.box("li", x0, y0, x1, y1)
+
+
+def pair_block(row, x, group):
+    # well taps between the columns keep every finger within 15 um of one
+    height = 2 * (PAIR_L + 2 * STRIP + DUMMY_GAP) + max(2 * pairs * (PAIR_L + STRIP) + STRIP for _, pairs in PAIR_COLUMNS)
+    for index, (role, pairs) in enumerate(PAIR_COLUMNS):
+        x = pair_column(row, x, role, pairs, group)
+        if index < len(PAIR_COLUMNS) - 1:
+            ntap_strip(row.d, x + 0.6, row.y0 - 0.6, x + 0.6 + TAP, row.y0 + height + 0.6)
+            x += 1.7
+    return x
+
+
+def loads(row, x):
+    d = row.d
+    for pattern in LOAD_COLUMNS:
+        tap_strip(d, x, row.y0, x + TAP, row.y0 + 81.0)
+        right, _ = load_column(row, x + TAP + 0.9, pattern)
+        x = right + 0.6
+    tap_strip(d, x, row.y0, x + TAP, row.y0 + 81.0)
+    return x + TAP
+
+
+def cascodes(row, x):
+    d = row.d
+    for role in CASCODE_HALVES:
+        tap_strip(d, x, row.y0, x + TAP, row.y0 + 17.0)
+        source, drain = ("load_a", "top") if role == "A" else ("load_b", "cout")
+        right, _ = mos(row, x + TAP + 0.9, 10, 4, 4, "vcas", source, drain, False)
+        x = right + 0.6
+    tap_strip(d, x, row.y0, x + TAP, row.y0 + 17.0)
+    return x + TAP
+
+
+def resistors(row, x):
+    """xrref between its dummies, then rdet's four segments, each group under one marker."""
+    d = row.d
+    body = x + 2.4
+    strips = []
+    for i in range(3):
+        y = row.y0 + i * RES_PITCH
+        strips.append(poly_resistor(d, body, y, RREF_L, RREF_W))
+    resistor_marks(d, body - 2.2, row.y0, body + RREF_L + 2.2, row.y0 + 2 * RES_PITCH + RREF_W)
+    for i, net in enumerate(("vss", "ref_source", "vss")):
+        pad = strips[i][0]
+        x0 = pad[0] + 0.8 * i
+        d.via1(x0, pad[1], x0 + WIRE, pad[3])
+        row.pin(net, x0, x0 + WIRE, pad[1])
+    right = [pads[1] for pads in strips]
+    d.box("met1", right[0][0], right[0][1], right[0][0] + WIRE, right[2][3])
+    d.via1(right[2][0], right[2][1], right[2][0] + WIRE, right[2][3])
+    row.pin("vss", right[2][0], right[2][0] + WIRE, right[2][1])
+
+    body = body + RREF_L + 2.2 + 4.0 + 2.2
+    strips = []
+    for i in range(RDET_SEGMENTS):
+        y = row.y0 + i * RES_PITCH
+        strips.append(poly_resistor(d, body, y, RDET_L, RDET_W))
+    resistor_marks(d, body - 2.2, row.y0, body + RDET_L + 2.2, row.y0 + 3 * RES_PITCH + RDET_W, extra_high=True)
+    # segments in series: right ends of 0 and 1, left ends of 1 and 2, right ends of 2 and 3
+    for i, side in ((0, 1), (1, 0), (2, 1)):
+        low, high = strips[i][side], strips[i + 1][side]
+        x0 = low[0] + 1.2 if side == 0 else low[0]
+        d.box("met1", x0, low[1], x0 + WIRE, high[3])
+    for i, net, offset in ((0, "det", 0.0), (3, "vss", 1.5)):
+        pad = strips[i][0]
+        x0 = pad[0] + offset
+        d.via1(x0, pad[1], x0 + WIRE, pad[3])
+        row.pin(net, x0, x0 + WIRE, pad[1])
+    row.extend(row.y0 + 3 * RES_PITCH + RDET_W)
+    return body + RDET_L + 2.2
+
+
+def channel(d, row):
+    """Metal1 tracks above the row, one for each net its pins reach."""
+    nets = []
+    for net, *_ in sorted(row.pins, key=lambda pin: pin[1]):
+        if net not in nets:
+            nets.append(net)
+    for a, (net_a, a0, a1, _) in enumerate(row.pins):
+        for net_b, b0, b1, _ in row.pins[a + 1:]:
+            if net_a != net_b and a0 < b1 + 0.14 and b0 < a1 + 0.14:
+                raise ValueError(f"risers of {net_a} and {net_b} meet at x {a0:.2f}")
+    base = row.top + 1.2
+    row.tracks = {}
+    for i, net in enumerate(nets):
+        y = base + i * TRACK_PITCH
+        pins = [pin for pin in row.pins if pin[0] == net]
+        for _, x0, x1, y0 in pins:
+            d.box("met2", x0, y0, x1, y + TRACK / 2)
+            d.via1(x0, y - TRACK / 2, x1, y + TRACK / 2)
+        row.tracks[net] = [y, min(pin[1] for pin in pins), max(pin[2] for pin in pins)]
+    return base + len(nets) * TRACK_PITCH
+
+
+def draw(name="precharge"):
+    d = Drawing(name)
+    rows = []
+
+    # resistors at the bottom, then the small NMOS, bias NMOS and PMOS under the two capacitors,
+    # the line switches, tail and cascodes, and the input pair with the load mirror on top
+    row = Row(d, 0.0)
+    resistors(row, X0)
+    rows.append(row)
+    top = channel(d, row)
+
+    row = Row(d, top + ROW_GAP)
+    nmos_group(row, X0, ROW_NMOS)
+    rows.append(row)
+    top = channel(d, row)
+
+    row = Row(d, top + ROW_GAP)
+    nmos_group(row, X0, ROW_BIAS)
+    rows.append(row)
+    top = channel(d, row)
+
+    row = Row(d, top + ROW_GAP + 1.5)
+    pmos_group(row, X0, pmos_line(ROW_PMOS))
+    rows.append(row)
+    top = channel(d, row)
+
+    row = Row(d, top + ROW_GAP + 1.5)
+    # the line switches sit next to the pair, to keep nin and g2 short
+    right = nmos_group(row, X0, ROW_LINE)
+    right = pmos_group(row, right + 3.0, pmos_line(ROW_TAIL))
+    cascodes(row, right + 3.0)
+    rows.append(row)
+    top = channel(d, row)
+
+    row = Row(d, top + ROW_GAP + 1.5)
+    right = pmos_group(row, X0, pair_block, ("left", "top", "bottom"))
+    loads(row, right + 3.0)
+    rows.append(row)
+    channel(d, row)
+
+    # trunks: ports first, then every net that reaches more than one channel
+    reach = {}
+    for index, row in enumerate(rows):
+        for net in row.tracks:
+            reach.setdefault(net, []).append(index)
+    trunked = [net for net in PORTS] + sorted(net for net in reach if len(reach[net]) > 1 and net not in PORTS)
+    trunk_x = {net: X0 - 1.0 - i * TRUNK_PITCH for i, net in enumerate(trunked)}
+    extent = {net: [] for net in trunked}
+    for row in rows:
+        for net, (y, x0, x1) in row.tracks.items():
+            if net in trunk_x:
+                x0 = trunk_x[net] - WIRE / 2
+                d.via1(x0, y - TRACK / 2, x0 + WIRE, y + TRACK / 2)
+                extent[net].append(y)
+            d.box("met1", x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+    # capacitors over the small devices, away from the pair's gates: bottom plates to the vss trunk
+    # in metal3, top plates to their trunks in metal4
+    # The top plate of xdet_cap leaves upwards and runs left above xcomp.
+    y0 = rows[1].y0
+    for net, x0, y, size, strip in (("cout", X0 + 3.0, y0, 80.0, y0 + 77.0), ("det", X0 + 86.0, y0, 45.0, y0 + 83.0)):
+        mim(d, x0, y, size, size)
+        vss_x, top_x = trunk_x["vss"], trunk_x[net]
+        d.box("met3", vss_x - 0.5, y + 2.0, x0, y + 3.0)
+        d.via2(vss_x - WIRE / 2, y + 2.0, vss_x + WIRE / 2, y + 3.0)
+        extent["vss"].append(y + 2.5)
+        strip = (strip, strip + 1.0)
+        d.box("met4", top_x - 0.5, strip[0], x0 + 1.0, strip[1])
+        d.box("met4", x0 + 0.1, y + size - 1.0, x0 + 1.0, strip[1])
+        d.box("met3", top_x - 0.5, strip[0], top_x + 0.5, strip[1])
+        via3(d, top_x - 0.5, strip[0], top_x + 0.5, strip[1])
+        d.via2(top_x - WIRE / 2, strip[0], top_x + WIRE / 2, strip[1])
+        extent[net].append(sum(strip) / 2)
+
+    # guard ring round the block, tied to the vss trunk on its bottom side
+    box = d.cell.dbbox()
+    low_x = min(trunk_x.values()) - 2.0
+    ring = guard_ring(d, low_x, box.bottom - 2.0, box.right + 2.0, box.top + 2.0, ("bottom",))
+    extent["vss"].append(ring[1] + TAP / 2)
+    d.via1(trunk_x["vss"] - WIRE / 2, ring[1], trunk_x["vss"] + WIRE / 2, ring[1] + TAP)
+
+    for net, x in trunk_x.items():
+        ys = extent[net]
+        if not ys:
+            raise ValueError(f"trunk {net} reaches no track")
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        d.box("met2", x - WIRE / 2, low, x + WIRE / 2, high)
+        if net in PORTS:
+            d.label("met2", net, x, (low + high) / 2)
+
+    # one thick-oxide marker over everything
+    extent_box = d.cell.dbbox()
+    d.box("hvi", extent_box.left - 0.5, extent_box.bottom - 0.5, extent_box.right + 0.5, extent_box.top + 0.5)
+    return d
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/precharge.gds"
+    write_gds(draw(), output)
+
+
+if __name__ == "__main__":
+    main()
