@@ -124,11 +124,7 @@ xdet_up det sensedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.6 as
 xclamp_a det det clamp_a vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; three diodes near threshold, about three NMOS thresholds on det
 xclamp_b clamp_a clamp_a clamp_b vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
 xclamp_c clamp_b clamp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; as xclamp_a
-* rdet is drawn as four segments of 57.5 um joined on metal1
-rdet_a det det_r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5 ; about 1.5 Mohm in all, with xdet_cap a hold of about RC ln(3)
-rdet_b det_r2 det_r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5
-rdet_c det_r2 det_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5
-rdet_d vss det_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.5
+rdet det vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=230 ; about 1.5 Mohm, with xdet_cap a hold of about RC ln(3)
 xdet_reset det en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; no hold while the port is off
 xdet_cap det vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF, so rdet stays under 250 um of res_xhigh_po
 xphinv_src pholdb biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current, so det trips near the NMOS threshold

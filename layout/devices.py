@@ -294,19 +294,24 @@ def via3(d, x0, y0, x1, y1):
     d.cuts("via3", x0, y0, x1, y1, 0.09, 0.09)
 
 
-def poly_resistor(d, x0, y0, length, width):
-    """Straight poly resistor along x, body from x0 to x0 + length; returns its two metal1 head pads.
+def poly_resistor(d, x0, y0, length, width, vertical=False):
+    """Straight poly resistor with its body from (x0, y0), along x or along y; returns its two metal1 head pads.
 
     The implant and resistor markers are left to resistor_marks, which covers a whole group."""
-    d.box("poly", x0 - RES_HEAD, y0, x0 + length + RES_HEAD, y0 + width)
-    d.box("poly_rs", x0, y0, x0 + length, y0 + width)
+    def place(a0, c0, a1, c1):
+        # along and across the resistor to x and y
+        return (c0, a0, c1, a1) if vertical else (a0, c0, a1, c1)
+
+    along, across = (y0, x0) if vertical else (x0, y0)
+    d.box("poly", *place(along - RES_HEAD, across, along + length + RES_HEAD, across + width))
+    d.box("poly_rs", *place(along, across, along + length, across + width))
     pads = []
-    for start in (x0 - RES_HEAD + 0.1, x0 + length + 0.1):
-        slot = (start, y0 + width / 2 - 0.095, start + 2.0, y0 + width / 2 + 0.095)
-        d.box("licon", *slot)
-        pad = (slot[0] - 0.08, min(y0, slot[1] - 0.08), slot[2] + 0.08, max(y0 + width, slot[3] + 0.08))
+    for start in (along - RES_HEAD + 0.1, along + length + 0.1):
+        middle = across + width / 2
+        d.box("licon", *place(start, middle - 0.095, start + 2.0, middle + 0.095))
+        pad = place(start - 0.08, min(across, middle - 0.175), start + 2.08, max(across + width, middle + 0.175))
         d.box("li", *pad)
-        d.cuts("mcon", *pad, 0.06, 0.0)
+        d.cuts("mcon", *pad, *((0.0, 0.06) if vertical else (0.06, 0.0)))
         d.box("met1", *pad)
         pads.append(pad)
     return pads

@@ -14,6 +14,8 @@ TRUNK_PITCH = 1.0
 ROW_GAP = 3.0
 DEVICE_GAP = 1.2
 X0 = 2.0
+ROWS_X = X0 + 4.0
+RDET_X = X0 + 1.0
 
 PORTS = ["nin", "g2", "x", "g4", "out", "cout", "follow", "pre_h", "preb_h", "en_h", "en_hb", "vdd", "vss"]
 
@@ -95,9 +97,9 @@ ROW_NMOS = [
     ("xphbuf_n", 1, 0.5, 1, "pholdb", "phold", "vss"),
 ]
 
-# poly resistors: the reference's res_high_po between two dummies, and rdet in four segments
+# poly resistors: the reference's res_high_po between two dummies, and rdet in one straight piece
 RREF_W, RREF_L = 0.69, 54.865
-RDET_W, RDET_L, RDET_SEGMENTS = 0.35, 57.5, 4
+RDET_W, RDET_L = 0.35, 230.0
 RES_PITCH = 1.6
 DUMMY_GAP = 1.0
 
@@ -193,21 +195,18 @@ def pair_column(row, x, role, pairs, group):
     d.via1(bar[0], bar[3] - 0.5, bar[1], bar[3])
     row.pin(gate, bar[0], bar[1], bar[3] - 0.5)
 
-    # tail on the even strips through a collector on the right, drains on a spine
+    # Tail and drain leave on metal2 collectors to the right. A spine over the diffusion would
+    # cross every gate and add about 30 fF to nin.
     half = strip_half(island)
-    collector = (island.x1 + 0.3, island.x1 + 0.3 + WIRE)
-    for k in range(0, island.nf + 1, 2):
+    tail = (island.x1 + 0.3, island.x1 + 0.3 + WIRE)
+    collector = (tail[1] + 0.3, tail[1] + 0.3 + WIRE)
+    for k in range(island.nf + 1):
         centre = island.strip_centre(k)
-        d.box("met1", island.x1, centre - half, collector[1], centre + half)
-    high = island.y1
-    d.box("met1", collector[0], island.y0, collector[1], high)
-    d.via1(collector[0], high - 0.5, collector[1], high)
-    row.pin("tail", collector[0], collector[1], high - 0.5)
-
-    spine = spine_x(island, (island.x0 + island.x1) / 2)
-    for k in range(1, island.nf + 1, 2):
-        via1_strip(d, island, k, *spine)
-    row.pin(drain, spine[0], spine[1], island.strip_centre(1) - half)
+        end = tail if k % 2 == 0 else collector
+        d.box("met1", island.x1, centre - half, end[1], centre + half)
+        via1_strip(d, island, k, *end)
+    row.pin("tail", tail[0], tail[1], island.strip_centre(0) - half)
+    row.pin(drain, collector[0], collector[1], island.strip_centre(1) - half)
     row.extend(top.y1)
     return collector[1]
 
@@ -320,7 +319,7 @@ def cascodes(row, x):
 
 
 def resistors(row, x):
-    """xrref between its dummies, then rdet's four segments, each group under one marker."""
+    """xrref between its two dummies, under one marker."""
     d = row.d
     body = x + 2.4
     strips = []
@@ -338,24 +337,8 @@ def resistors(row, x):
     d.via1(right[2][0], right[2][1], right[2][0] + WIRE, right[2][3])
     row.pin("vss", right[2][0], right[2][0] + WIRE, right[2][1])
 
-    body = body + RREF_L + 2.2 + 4.0 + 2.2
-    strips = []
-    for i in range(RDET_SEGMENTS):
-        y = row.y0 + i * RES_PITCH
-        strips.append(poly_resistor(d, body, y, RDET_L, RDET_W))
-    resistor_marks(d, body - 2.2, row.y0, body + RDET_L + 2.2, row.y0 + 3 * RES_PITCH + RDET_W, extra_high=True)
-    # segments in series: right ends of 0 and 1, left ends of 1 and 2, right ends of 2 and 3
-    for i, side in ((0, 1), (1, 0), (2, 1)):
-        low, high = strips[i][side], strips[i + 1][side]
-        x0 = low[0] + 1.2 if side == 0 else low[0]
-        d.box("met1", x0, low[1], x0 + WIRE, high[3])
-    for i, net, offset in ((0, "det", 0.0), (3, "vss", 1.5)):
-        pad = strips[i][0]
-        x0 = pad[0] + offset
-        d.via1(x0, pad[1], x0 + WIRE, pad[3])
-        row.pin(net, x0, x0 + WIRE, pad[1])
-    row.extend(row.y0 + 3 * RES_PITCH + RDET_W)
-    return body + RDET_L + 2.2
+    row.extend(row.y0 + 2 * RES_PITCH + RREF_W)
+    return body + RREF_L + 2.2
 
 
 def channel(d, row):
@@ -386,37 +369,48 @@ def draw(name="precharge"):
 
     # resistors at the bottom, then the small NMOS, bias NMOS and PMOS under the two capacitors,
     # the line switches, tail and cascodes, and the input pair with the load mirror on top
+    # rdet runs up the left side of the rows in one piece. Four segments joined on metal left
+    # nodes between them that the extracted netlist failed to solve at ss_cold.
     row = Row(d, 0.0)
-    resistors(row, X0)
+    resistors(row, ROWS_X)
+    low = row.y0 + 2.4
+    rdet = poly_resistor(d, RDET_X, low, RDET_L, RDET_W, vertical=True)
+    resistor_marks(d, RDET_X - 0.3, low - 2.2, RDET_X + RDET_W + 0.3, low + RDET_L + 2.2, extra_high=True)
+    pad = rdet[0]
+    d.via1(pad[0], pad[1], pad[2], pad[3])
+    row.pin("vss", pad[0], pad[2], pad[1])
     rows.append(row)
     top = channel(d, row)
 
     row = Row(d, top + ROW_GAP)
-    nmos_group(row, X0, ROW_NMOS)
+    nmos_group(row, ROWS_X, ROW_NMOS)
     rows.append(row)
     top = channel(d, row)
 
     row = Row(d, top + ROW_GAP)
-    nmos_group(row, X0, ROW_BIAS)
+    nmos_group(row, ROWS_X, ROW_BIAS)
     rows.append(row)
     top = channel(d, row)
 
     row = Row(d, top + ROW_GAP + 1.5)
-    pmos_group(row, X0, pmos_line(ROW_PMOS))
+    pmos_group(row, ROWS_X, pmos_line(ROW_PMOS))
     rows.append(row)
     top = channel(d, row)
 
     row = Row(d, top + ROW_GAP + 1.5)
     # the line switches sit next to the pair, to keep nin and g2 short
-    right = nmos_group(row, X0, ROW_LINE)
+    right = nmos_group(row, ROWS_X, ROW_LINE)
     right = pmos_group(row, right + 3.0, pmos_line(ROW_TAIL))
     cascodes(row, right + 3.0)
     rows.append(row)
     top = channel(d, row)
 
     row = Row(d, top + ROW_GAP + 1.5)
-    right = pmos_group(row, X0, pair_block, ("left", "top", "bottom"))
+    right = pmos_group(row, ROWS_X, pair_block, ("left", "top", "bottom"))
     loads(row, right + 3.0)
+    pad = rdet[1]
+    d.via1(pad[0], pad[1], pad[2], pad[3])
+    row.pin("det", pad[0], pad[2], pad[1])
     rows.append(row)
     channel(d, row)
 
@@ -440,7 +434,7 @@ def draw(name="precharge"):
     # in metal3, top plates to their trunks in metal4
     # The top plate of xdet_cap leaves upwards and runs left above xcomp.
     y0 = rows[1].y0
-    for net, x0, y, size, strip in (("cout", X0 + 3.0, y0, 80.0, y0 + 77.0), ("det", X0 + 86.0, y0, 45.0, y0 + 83.0)):
+    for net, x0, y, size, strip in (("cout", ROWS_X + 1.0, y0, 80.0, y0 + 77.0), ("det", ROWS_X + 84.0, y0, 45.0, y0 + 83.0)):
         mim(d, x0, y, size, size)
         vss_x, top_x = trunk_x["vss"], trunk_x[net]
         d.box("met3", vss_x - 0.5, y + 2.0, x0, y + 3.0)
