@@ -57,6 +57,7 @@ layout:
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png --width 600
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/precharge.gds doc/precharge_layout.png --width 600
 
 # 300 mismatch samples at tt with a seed other than CI's, recorded in the README
 mismatch300: layout
