@@ -328,11 +328,16 @@ def mim(d, x0, y0, width, length):
     """cap_mim_m3_1 of capm width x length at (x0, y0): metal3 bottom plate, metal4 top plate."""
     d.box("met3", x0 - 0.5, y0 - 0.5, x0 + width + 0.5, y0 + length + 0.5)
     d.box("capm", x0, y0, x0 + width, y0 + length)
-    d.box("met4", x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)
-    # via3 along the plate's edges only; the top plate's own spread is small at these sizes
+    # Metal4 and via3 only in a frame along the plate's edges. Magic extracts metal4 over the
+    # plate as coupling to the bottom plate, which the capm between them shields in fact.
     m = MIM_MARGIN
     for box in ((x0 + m, y0 + m, x0 + width - m, y0 + m + 1.0),
                 (x0 + m, y0 + length - m - 1.0, x0 + width - m, y0 + length - m),
                 (x0 + m, y0 + m + 1.4, x0 + m + 1.0, y0 + length - m - 1.4),
                 (x0 + width - m - 1.0, y0 + m + 1.4, x0 + width - m, y0 + length - m - 1.4)):
         via3(d, *box)
+    for box in ((x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + m + 1.2),
+                (x0 + 0.1, y0 + length - m - 1.2, x0 + width - 0.1, y0 + length - 0.1),
+                (x0 + 0.1, y0 + 0.1, x0 + m + 1.2, y0 + length - 0.1),
+                (x0 + width - m - 1.2, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)):
+        d.box("met4", *box)
