@@ -20,14 +20,15 @@ xjoin nin join g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 
 * With g2 at vss, N2 is off and the pad switch is stacked on it, which cuts the off-state leakage.
 xhold g2 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; long, so its leakage off stays far below 200 nA of line current
 
-* copier output and N4 gate held while the port is off
-* Left floating, both rest wherever the junction leakage takes them: the extracted block left cout at
-* 3.97 V and g4 at 4.52 V at tt, and at an enable cout's charge lifted g2 to 1.6 V and the pad took
-* 1.7 mA, which pumped x up so that N3 held g4 at vss through the pre window (58 us to settle).
-* Held at vss they start from g2's own level, and the boost raises g4 within the window. The tail
-* is held too: left at 2.5 V by the extracted block's leakage, it fell as the copier started and
-* took nin 0.45 V below the line level through the pair's gate.
-xcout_off cout en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; the copier's tail lifts cout off it within the window
+* copier output, its tail and the N4 gate while the port is off
+* Left floating, these rest wherever the junction leakage takes them. The extracted block left cout
+* at 3.97 V and g4 at 4.52 V at tt, and at an enable cout's charge lifted g2 to 1.6 V and the pad
+* took 1.7 mA, which pumped x up so that N3 held g4 at vss through the pre window (58 us to settle).
+* cout is parked on nin, not on vss: started from vss the copier was still slewing the line late in
+* the window at ss_cold (21.8 us to settle), while from nin it shares down onto g2 and starts near
+* the line level. The tail starts at vss: left at 2.5 V it fell as the copier started and took nin
+* 0.45 V below the line level through the pair's gate.
+xcout_park cout en_hb nin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a few nanoamperes of the line at most, while the port is off
 xg4_off g4 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; N4 off with the port, which also stacks it under the pad switch
 xtail_off tail en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; the pair starts off, and turns on as the tail current lifts its source
 

@@ -95,7 +95,7 @@ ROW_NMOS = [
     ("xdet_reset", 1, 0.5, 1, "en_hb", "det", "vss"),
     ("xphinv_n", 1, 0.5, 1, "det", "pholdb", "vss"),
     ("xphbuf_n", 1, 0.5, 1, "pholdb", "phold", "vss"),
-    ("xcout_off", 1, 0.5, 1, "en_hb", "cout", "vss"),
+    ("xcout_park", 1, 0.5, 1, "en_hb", "cout", "nin"),
     ("xg4_off", 1, 0.5, 1, "en_hb", "g4", "vss"),
     ("xtail_off", 1, 0.5, 1, "en_hb", "tail", "vss"),
 ]
