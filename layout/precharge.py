@@ -71,12 +71,16 @@ ROW_BIAS = [
     ("xclamp_b", 10, 1, 1, "clamp_a", "clamp_a", "clamp_b"),
     ("xclamp_c", 10, 1, 1, "clamp_b", "clamp_b", "vss"),
 ]
+# The join gate rises at the handover by the whole supply. Its riser beside the nin spine gave
+# 2.2 fF to the line and a 0.2 mV kick (0.7% at 200 nA), so it rises 2 um further out.
+JOIN_JOG = 2.0
 ROW_LINE = [
     ("xjoin", 1, 0.5, 1, "join", "nin", "g2"),
     ("xhold", 1, 2, 1, "en_hb", "g2", "vss"),
     ("xout_pre", 2, 0.5, 1, "pre_h", "out_mid", "g2"),
     ("xout_hold", 2, 0.5, 1, "phold", "out_mid", "g2"),
     ("xout_en", 2, 0.5, 1, "en_h", "out_mid", "cout"),
+    ("xcout_park", 1, 0.5, 1, "en_hb", "cout", "nin"),
 ]
 ROW_NMOS = [
     ("xjoin_na", 1, 0.5, 1, "pre_h", "join", "vss"),
@@ -95,7 +99,6 @@ ROW_NMOS = [
     ("xdet_reset", 1, 0.5, 1, "en_hb", "det", "vss"),
     ("xphinv_n", 1, 0.5, 1, "det", "pholdb", "vss"),
     ("xphbuf_n", 1, 0.5, 1, "pholdb", "phold", "vss"),
-    ("xcout_park", 1, 0.5, 1, "en_hb", "cout", "nin"),
     ("xg4_off", 1, 0.5, 1, "en_hb", "g4", "vss"),
     ("xtail_off", 1, 0.5, 1, "en_hb", "tail", "vss"),
 ]
@@ -146,17 +149,21 @@ def spine_x(island, centre):
     return centre - half, centre + half
 
 
-def mos(row, x, width, length, nf, gate, odd, even, pmos):
-    """Plain device from x: gate bar on the left, odd strips on a metal2 spine, even strips on a collector."""
+def mos(row, x, width, length, nf, gate, odd, even, pmos, jog=0.0):
+    """Plain device from x: gate bar on the left, odd strips on a metal2 spine, even strips on a collector.
+
+    jog moves the gate's riser that far left of its bar, on metal1."""
     d = row.d
-    x0 = x + start_of(pmos) + BAR
+    x0 = x + jog + start_of(pmos) + BAR
     island = Island(d, x0, row.y0, width, length, nf, "left", pmos)
     widen_strips(d, island)
 
     bar = island.gate_bar()
     top = island.gate_y(nf - 1)[1]
-    d.via1(bar[0], top - 0.5, bar[1], top)
-    row.pin(gate, bar[0], bar[1], top - 0.5)
+    riser = (bar[0] - jog, bar[1] - jog)
+    d.box("met1", riser[0], top - 0.5, bar[1], top)
+    d.via1(riser[0], top - 0.5, riser[1], top)
+    row.pin(gate, riser[0], riser[1], top - 0.5)
 
     half = strip_half(island)
     collector = (island.x1 + 0.3, island.x1 + 0.3 + WIRE)
@@ -267,7 +274,8 @@ def nmos_group(row, x, devices):
     for name, width, length, nf, gate, odd, even in devices:
         height = nf * length + (nf + 1) * STRIP
         tap_strip(d, x, row.y0, x + TAP, row.y0 + max(height, 2.0))
-        right, _ = mos(row, x + TAP + 0.9, width, length, nf, gate, odd, even, False)
+        jog = JOIN_JOG if name == "xjoin" else 0.0
+        right, _ = mos(row, x + TAP + 0.9, width, length, nf, gate, odd, even, False, jog)
         x = right + 0.6
     tap_strip(d, x, row.y0, x + TAP, row.y0 + 2.0)
     return x + TAP
