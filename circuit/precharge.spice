@@ -21,14 +21,11 @@ xjoin nin join g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 
 xhold g2 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; long, so its leakage off stays far below 200 nA of line current
 
 * copier output, its tail and the N4 gate while the port is off
-* Left floating, these rest wherever the junction leakage takes them. The extracted block left cout
-* at 3.97 V and g4 at 4.52 V at tt, and at an enable cout's charge lifted g2 to 1.6 V and the pad
-* took 1.7 mA, which pumped x up so that N3 held g4 at vss through the pre window (58 us to settle).
-* cout is parked on nin, not on vss: started from vss the copier was still slewing the line late in
-* the window at ss_cold (21.8 us to settle), while from nin it shares down onto g2 and starts near
-* the line level. The tail starts at vss: left at 2.5 V it fell as the copier started and took nin
-* 0.45 V below the line level through the pair's gate.
-xcout_park cout en_hb nin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a few nanoamperes of the line at most, while the port is off
+* Left floating, they rest where the junctions take them (cout 3.97 V and g4 4.52 V at tt, extracted),
+* and an enable from there took 58 us. cout is parked on nin rather than on vss, because a copier
+* slewing the line up from vss was still moving late in the window at ss_cold. A floating tail fell
+* as the copier started and pulled nin down through the pair's gate.
+xcout_park cout en_hb nin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; starts the copier's output at the line's level
 xg4_off g4 en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; N4 off with the port, which also stacks it under the pad switch
 xtail_off tail en_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; the pair starts off, and turns on as the tail current lifts its source
 
@@ -118,7 +115,7 @@ xout_hold out_mid phold g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.
 * into triode. phold then holds the line as in the pre window: join open and the copier driving
 * g2, so that the charge that N2's gate gives back as x recovers lands on the copier and not on
 * N1's 200 nA. When out comes back, det falls through its resistor, which holds phold for a further
-* 8 to 13 us while the boost refills the N4 gate and x recovers, and the line is then handed over
+* 9 to 14 us while the boost refills the N4 gate and x recovers, and the line is then handed over
 * as at the end of pre.
 * out, not x, is sensed: in regulation x sits within some 70 mV of the line level, which a
 * trial comparator on x crossed at fs_cold_hv above 14 uA and latched the join open there,

@@ -3,7 +3,7 @@ JURA-PROBE datasheet
 
 JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, or of 100 in its low range, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. Each of its paths is a guarded pair of switches whose middle node, while the path is open, is held at a copy of nin, so a deselected channel cannot drain the input. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
 
-Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core is drawn by a klayout.db script.
+Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core and the precharge block are drawn by klayout.db scripts.
 
 Block diagram
 -------------
@@ -101,11 +101,13 @@ With any other key the controller turns the port off, clears vsense, deselects e
 
 For example, the frame ``0xB62D82`` enables the port on channel 2, ``0xB62D86`` the same channel in the low range, ``0xB62D01`` selects channel 1 into the mirror with the pad switch open, and ``0xB62D8A`` is a voltage frame on channel 2.
 
-A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window for a further 8 to 13 us after out returns, set by a capacitor that falls from a clamp through a resistor.
+A channel change or an enable is a two-step sequence. While pre is high the gate line of the mirror is split: N1 alone settles to the new current on nin, and a matched PMOS voltage copier drives the large N2 gate line (about 24 pF) to the same voltage. When pre falls, the copier's output switch opens first and the line is joined after it, so only the copier's offset is left for the 200 nA diode to settle. An always-biased boost pair refills the N4 gate while x sits below the line. If the pad is pulled below the window (to 0 V, say), a pad hold senses out and holds the line as in the pre window for a further 9 to 14 us after out returns, set by a capacitor that falls from a clamp through a resistor.
+
+While the port is off the copier's output is parked on nin, and its tail and the N4 gate are held at vss, beside g2's own hold. Left floating, these nodes rest wherever the junctions take them, and from there an enable could pump x up and leave the N4 gate empty through the pre window. From these levels the copier starts near the line and the boost refills the N4 gate within the window.
 
 The copier, the boost pair and the pad hold run on a reference of their own inside the precharge block, a beta multiplier on res_high_po. Its current does not follow vdd, so the copier is as fast at 3.0 V as at 5.5 V. It rises with temperature and falls with the resistor's sheet, about 2.4 uA a unit at tt, and the copier's tail is eight units. A start-up injector lifts the reference at every enable and carries nothing once it runs (its sense branch draws about 15 nA), and the whole reference is off while en and pre are both low, so the reset state still draws no static current. The reference is running within about 1 us of the enable (row ``reference_startup``).
 
-At tt, 5.0 V and 50 uA the port draws 63.9 uA from vdd and vddl (row ``supply_current``, at most 120 uA). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input):
+At tt, 5.0 V and 50 uA the port draws 63.8 uA from vdd and vddl with both blocks drawn (row ``supply_current``, at most 120 uA, CI run of f9fad00). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input, on the block's schematic before it was drawn):
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +186,7 @@ Note that the DRCCM's flatness at 50 uA is near what the solver can resolve. At 
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every own row of the project at each of the five corners, from ``signoff run signoff/jura_probe.toml`` and ``signoff run signoff/drccm_core.toml`` as ``.ci/run`` ran them on a clean clone of commit 311883b (SIGNOFF PASS for the core and SIGNOFF OPEN for the port, with ``line_tau_200n`` pending; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, extracted core" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance and the other blocks as schematics with estimated wire loads. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+Every row of the specification and every own row of the project at each of the five corners, from ``signoff run signoff/jura_probe.toml``, ``signoff run signoff/drccm_core.toml`` and ``signoff run signoff/precharge.toml`` as ``.ci/run`` ran them on a clean clone of commit f9fad00 (SIGNOFF PASS for all three; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, drawn blocks extracted" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance, the drawn precharge block extracted with its wiring capacitance, and the other blocks as schematics with estimated wire loads. "drawn core alone" and "drawn precharge alone" are the rows of each block's own configuration. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -249,11 +251,15 @@ Curves
 
 .. figure:: mismatch.png
 
-   Gain at 5 uA over 300 mismatch samples at tt (``make mismatch300``, seed 7), run on the redrawn core before the precharge reference and not repeated since.
+   Gain at 5 uA over 300 mismatch samples at tt (``make mismatch300``, seed 7), with both blocks drawn (``signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed 7`` on commit e2d85de).
 
 .. figure:: drccm_core_layout.png
 
-   The drawn DRCCM core. Every column is one unit of ten two-finger instances, with N1's unit at the centre and five N2 units on either side. N5 and N3 are placed among dummy fingers in the next columns out, dummy columns close both edges, and the vss bus crosses the array at mid-height (``make layout-png``).
+   The drawn DRCCM core, 174.95 by 126.44 um (``make layout-png``). Three rows of 39 two-finger islands, with N1a at the centre and N1b, N5 and N3 round it on one centroid, N2 in every other place and dummies at both ends and along the top and bottom. The gates run in poly from island to island along a row. N4, the N1b gate switches and P1 and P2 sit above the array.
+
+.. figure:: precharge_layout.png
+
+   The drawn precharge block, 212.59 by 296.80 um (``make layout-png``). The input pair's eight columns in common centroid fill the top left, with the load mirror's four columns to their right. Below them are the line switches beside the tail and the cascodes, then the reference and bias NMOS, and the rows of small PMOS and NMOS under the two MIMs. The reference's resistor with its two dummies lies along the bottom, and the timer resistor runs up the left side beside the metal2 trunks, where the ports are labelled.
 
 Tester procedure
 ----------------

@@ -21,7 +21,7 @@ SOURCE = {
     "core": "drawn core alone",
     "precharge": "drawn precharge alone",
 }
-TRANSISTORS = "transistors, extracted core"
+TRANSISTORS = "transistors, drawn blocks extracted"
 README_START = "<!-- rows written by doc/datasheet_table.py -->"
 README_END = "<!-- end of rows -->"
 

@@ -216,9 +216,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 29
      - The core redrawn as 121 identical instances is 55,596 um2 for 12,874 um2 of gate, and its g2 line carries 1.24 pF of wiring, so ``line_tau_200n`` misses.
      - medium
-     - Belongs to the core's redrawing as a two-dimensional common-centroid array with g2 on a thin upper-metal trunk, which is not done yet.
-     - The core's area and ``line_tau_200n``.
-     - ``line_tau_200n`` reads 9.28 us at ss_hot_lv and 9.17 us at ff_hot (CI run of 311883b) and stands in ``signoff/pending``; the core's area is still 55,596 um2. Open.
+     - The core is redrawn as three rows of 39 two-finger islands in common centroid, N1a at the centre, with its gate nets in poly along the rows and g2 on thin metal2 trunks at the two edges and a metal3 bus (``layout/drccm_core.py``).
+     - The core's area and own row ``core_g2_wiring`` (at most 0.5 pF) in ``signoff run signoff/drccm_core.toml``, and ``line_tau_200n``.
+     - 22,121 um2, with 0.312 pF of wiring on g2 (0.213 pF to vss and 0.086 pF to x). ``line_tau_200n`` reads 8.85 us at ff_hot and 8.95 us at ss_hot_lv with both blocks drawn (CI run of f9fad00). Fixed.
    * - 30
      - The pending crossing rows carried figures read before the core's redraw.
      - low
@@ -240,9 +240,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 33
      - The join-error budget did not close (a 1 mV systematic budget plus twice the random sigma gives about 21 us), and a DC offset row on the drawn copier would read the same as the schematic.
      - high
-     - Own row ``copier_join_error``, the systematic join error within 0.7 mV at every corner, printed by the settling bench. The transient row on the drawn block belongs to the precharge block's drawing, which is not done yet.
-     - ``copier_join_error`` at five corners and ``settling_mismatch`` (30 samples at tt).
-     - Join error -0.10 to 0.23 mV at the five corners. ``settling_mismatch`` reads 8.0 to 13.9 us over CI's 30 samples with a join-error sigma of 0.32 mV (CI run of 311883b). The row on the drawn block is open.
+     - Own row ``copier_join_error``, the systematic join error within 0.7 mV at every corner, printed by the settling bench. The drawn precharge block has its own transient row, ``precharge_join_error``: nin stepped from 50 uA to 200 nA through ten N1 instances as an 8 us pre window opens, g2 loaded by the 103 N2 and N5 gates (``bench/join.sp``).
+     - ``copier_join_error`` and ``precharge_join_error`` at five corners, and ``settling_mismatch`` (30 samples at tt).
+     - ``precharge_join_error`` reads 0.04 to 0.26 mV on the drawn block and ``copier_join_error`` -0.17 to 0.24 mV in the whole circuit (CI run of f9fad00). Fixed.
    * - 34
      - The ESD diode cards (``_esd``) cannot pass LVS, because Magic extracts the plain pd2nw and pw2nd diodes, 1.54 times off in area.
      - high
@@ -262,4 +262,17 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - The pin-current print in every deck, and the settling rows at ss_cold and ss_hot_lv read again.
      - Every bench prints its pin current, within 0.44% of the stated current in every run (worst 50.22 nA for 50 nA at ss_hot_lv). On the resistor bias the corrected sources moved ``settling`` at ss_hot_lv from 25.83 to 33.99 us and ``line_tau_200n`` from 7.58 to 9.23 us there, and ss_cold's rows moved by less than 0.3 us. Fixed.
 
-Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, and rows 32 to 36 from the review of the plan for every operating point and the drawn blocks.
+   * - 37
+     - (drawn precharge block) While the port is off, the copier's output, its tail and the N4 gate had no driver. The extraction's junctions left cout at 3.97 V and g4 at 4.52 V at tt, and enabling onto 200 nA took 60.7 us at tt and 35.5 us at fs_cold_hv (``enable`` bench).
+     - high
+     - cout is parked on nin and the tail and g4 are held at vss by NMOS on en_hb while the port is off. Held at vss, cout left ss_cold at 21.8 us, because the copier was still slewing the line late in the window (the design failures).
+     - ``enable_settling`` at five corners on the drawn block.
+     - ``enable_settling`` reads 8.10 to 14.18 us, worst at ss_cold (CI run of f9fad00). Fixed.
+   * - 38
+     - (drawn precharge block) The join control's wiring gave 2.24 fF to nin, and its 5 V rise at the handover kicked the line by 0.23 mV, 0.7% of 200 nA. Settling read 10.6 to 12.4 us and ``settling_mismatch`` 19.07 us against 20 (CI run of e2d85de).
+     - high
+     - The join gate's riser keeps 2 um away from the nin spine, and the switch that parks cout on nin sits among the line switches, so that no nin track runs beside the join's: 0.86 fF.
+     - ``settling`` at five corners and ``settling_mismatch``.
+     - ``settling`` reads 8.38 to 9.76 us at the five corners and ``settling_mismatch`` at most 15.33 us over 30 samples (CI run of f9fad00). Fixed.
+
+Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, rows 32 to 36 from the review of the plan for every operating point and the drawn blocks, and rows 37 and 38 from runs on the drawn precharge block.

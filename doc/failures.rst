@@ -168,6 +168,34 @@ The core's area (at most 30,000 um2 in the plan), its g2 wiring (at most 0.5 pF)
 
 The strap fault moved to the new drawing. The source strap over the upper fingers of the 17 N2 instances at the left end of the top row stops short of its band and returns through 36 um of local interconnect, about 2.6 kohm, to the guard ring. That strap carries 8.5% of N2's current (the upper halves of 17 instances), against 10% before, so its path is longer than the few hundred ohms of the old fault.
 
+Drawn precharge block
+---------------------
+The block's own rows (``signoff run signoff/precharge.toml``) and its wiring budget of 0.3 pF on nin and 0.2 pF on g2. The block is drawn in rows by ``layout/precharge.py``: every terminal rises in metal2 to a metal1 track in the channel above its row, and nets that reach more than one channel run on metal2 trunks at the left. The input pair is eight columns (xplus and xminus in the order A B B A A B B A), all in one n-well on vdd with a dummy finger at each end, the load mirror four columns in common centroid and the cascodes four halves A B B A.
+
+1. The first drawing failed both decks: psdm.1 and m1.2 in KLayout's, met1.2 in Magic's, where the dummy fingers stood 0.6 um from the active ones, and Magic's LU.3 in the 147 um pair columns, whose p+ diffusion lay more than 15 um from an n-tap. A 1.0 um gap and n-tap strips between the columns fixed both.
+2. KLayout's nsdm.1, where the n-tap strips stopped 0.35 um short of the ring's implant. They now run into the ring.
+3. nin over its budget. The pair interdigitated finger by finger (A B A B) in six columns, with three metal2 spines over every gate and the compensation MIM above the pair, read 411 fF on nin. Keeping the strips' metal1 off the gates gave 400 fF, gate contacts through a narrow neck, both MIMs off the pair and the line switches beside it 305 fF. That build also failed LVS, because xdet_cap's metal4 lead crossed xcomp's top plate and joined det to cout. One device a column gave 237 fF and drain collectors off the gates 218 fF. Kept, at the cost of interdigitation by column rather than by finger.
+4. rdet in four series segments: the oppoint bench at ss_cold stopped on a singular matrix at the node between two segments of the extracted res_xhigh_po, and then on an overflow in its body model, while the schematic with the same segments solved. rdet is one straight piece of 230 um.
+5. A full metal4 top plate on each MIM: Magic counted it as coupling to the bottom plate, 580 fF from cout to vss and 235 fF from det to vss. The top plates are now a metal4 frame along their edges, 107 fF and 101 fF.
+6. res_high_po 1 um wide, which the kit does not draw (0.35, 0.69, 1.41, 2.85 and 5.73 um only). xrref is 0.69 by 54.865 um, the same resistance: the reference read 2.31976 uA at tt against 2.31975 uA before (operating point of the oppoint deck at tt).
+
+Enable from the drawn precharge block
+-------------------------------------
+Row ``enable_settling``, 20 us. With the extracted block in every bench, enabling onto 200 nA read 60.7 us at tt and 35.5 us at fs_cold_hv (``signoff sim signoff/jura_probe.toml enable``, 8.03 and 8.05 us on the schematic). While the port is off, the copier's output, its tail and the N4 gate had no driver, and the extraction's junctions left cout at 3.97 V and g4 at 4.52 V at tt (2.21 and 3.22 V on the schematic). At the enable cout's charge lifted g2 to 1.6 V, the pad took 1.7 mA, x was pumped up, and N3 then held g4 at vss through the pre window. Started from the schematic's levels (an ``.ic`` on a copy of the deck), the extracted block settled in 8 us, so the drawing was not the cause.
+
+1. cout held at vss while the port is off, alone: g4 stayed at vss through the pre window, and the pad current was 3.3% short at 40 us (tt, copy of the deck).
+2. cout, g4 and the tail each held at vss by an NMOS on en_hb: 8.19 us at tt and 9.45 us at fs_cold_hv, but 21.76 us at ss_cold, where the copier was still slewing the line from vss late in the window and nin ended it 1.5 mV below its level (``enable`` bench at each corner).
+3. Copies of that deck at ss_cold: without the tail's hold 27.67 us, without g4's 20.98 us, with cout's hold alone 32.07 us, and with no hold at all 8.33 us. So cout held at vss is what slows ss_cold, and the floating state that happened to suit ss_cold failed at tt.
+4. cout parked on nin instead of vss, g4 and the tail still held at vss: 8.18 us at tt, 15.22 us at ss_cold, 9.20 us at fs_cold_hv, 8.93 us at ff_hot and 9.12 us at ss_hot_lv (copies of the decks). Kept. From nin, cout shares down onto g2 and the copier starts near the line level. The switch first added about 30 fF to nin (0.2475 pF of wiring in all, ``wiring`` bench of ``signoff/precharge.toml``), and 0.2247 pF once it moved beside the line switches (next section).
+
+Handover kick on the drawn precharge block
+------------------------------------------
+Row ``settling``, 20 us, and ``settling_mismatch``. With both blocks drawn, the CI run of e2d85de read settling at 10.6 to 12.4 us over four corners (8.0 to 8.2 us on the schematic) and ``settling_mismatch`` up to 19.07 us, while the join error stayed under 0.24 mV. The line moved by 0.23 mV in the microsecond after the join (``join_step_mv``), which put the pad current 0.7% high at 200 nA and left it to settle on the line's time constant. The extraction gave 2.24 fF between the join control and nin, and the join rises by the whole supply at the handover: about 11 fC onto the 25 pF line. A copy of the tt deck with that one capacitor taken out read 8.13 us and a step of -0.14 mV.
+
+1. nin's and g2's tracks laid lowest in their channel with vss above them: 1.99 fF (``signoff run signoff/precharge.toml --only pex``). Not kept.
+2. The join gate's riser moved 2 um out from the nin spine, on metal1: 1.22 fF. Kept.
+3. The switch that parks cout on nin moved from the row of small NMOS, where its nin track ran beside the join track, into the row of line switches: 0.86 fF. Kept. Settling then read 8.48 us at tt and 9.76 us at ss_cold (``settling`` bench), with steps of -0.001 and 0.17 mV.
+
 CI time with the redrawn core
 -----------------------------
 With the low range's benches on the redrawn core, ``.ci/run`` took about 33 minutes on a clean clone (the two configurations one after the other, the model fault last with four of eight cores busy).
