@@ -98,7 +98,7 @@ The low range (range pin high) reads 50 nA to 5 uA at a gain of 100. Every mirro
 
 The voltage-sense channel (vsense pin high, en low) connects vsen to the pad's inner node through about 24 kohm of res_high_po and a transmission gate, for a tester that reads the pad as a voltmeter at 0 A. The gate and the pad switch are interlocked after the shifters, so that neither closes before the other has opened. Its rows are met at every corner: read error at most 0.54 mV with vsen behind 50 kohm and a 1 Gohm meter, at most 0.15 nA into vsen at ff_hot in current mode or with the port off, at most 0.22 mA into vsen with the pad forced to 0 V or vdd in voltage mode, and a peak of at most 0.254 mA into vsen through a change of mode with the pad still forced at 1.8 V or 2.8 V. The strike peaks at 6.32 V at most with vsen on the path, and the pad leaks 7.89 nA at ff_hot. `make compare` runs the core beside a plain cascode of the same units, whose results are in the datasheet.
 
-A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. With both blocks drawn, `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.329% (`signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed 7` on commit e2d85de, whose layout differs from f9fad00's only in two of the precharge block's wires), against 0.315% on the core's first drawing with the precharge block as a schematic. SM100TEXT CI's 30 samples now read 8.19 to 15.33 us, with a join-error sigma of 0.35 mV (0.32 mV with the precharge block as a schematic).
+A 30-sample mismatch draw scatters by about 13% of sigma from seed to seed, so the larger sizes are judged by longer runs outside CI. With both blocks drawn, `make mismatch300` (300 samples at tt, seed 7) read a gain sigma over mean of 0.329% (`signoff sim signoff/jura_probe.toml mismatch --corner tt --samples 300 --seed 7` on commit e2d85de, whose layout differs from f9fad00's only in two of the precharge block's wires), against 0.315% on the core's first drawing with the precharge block as a schematic. `make settling_mismatch100` (the settling case over 100 samples at tt, seed 11) took 8.18 to 16.68 us with both blocks drawn, with a join-error sigma of 0.355 mV and samples from -0.83 to 0.87 mV (`signoff sim signoff/jura_probe.toml settling --corner tt --samples 100 --seed 11` on commit f9fad00), against 8.0 to 16.5 us and 0.317 mV on the core's first drawing with the precharge block as a schematic. CI's 30 samples now read 8.19 to 15.33 us, with a join-error sigma of 0.35 mV (0.32 mV with the precharge block as a schematic).
 
 Two blocks are drawn, each by its own klayout.db script on a shared module of device drawing (`layout/devices.py`), and each is signed off on its own configuration: clean in KLayout's and Magic's DRC and in netgen LVS, extracted, with a LEF abstract written from its GDS by `layout/lef.py`, and with its own rows at the five corners. The whole circuit simulates both extractions in place of their schematics.
 
