@@ -1,6 +1,6 @@
 # JURA-PROBE
 
-DRAWN := drccm_core precharge
+DRAWN := drccm_core precharge pad_switch
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
 SEED300 ?= 7
@@ -58,6 +58,7 @@ layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png --width 600
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/precharge.gds doc/precharge_layout.png --width 600
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/pad_switch.gds doc/pad_switch_layout.png --width 600
 
 # 300 mismatch samples at tt with a seed other than CI's, recorded in the README
 mismatch300: layout

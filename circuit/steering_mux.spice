@@ -53,9 +53,11 @@ xguard_en copy en_h guard vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.5
 * gain. The reverse current of this p+ junction to vdd cancels most of it. It hardly depends on the
 * voltage across it, so it holds from 3.0 V to 5.5 V. Its edge follows the switches' width, since
 * most of what it cancels is theirs: with W 20 um switches and 6.6 um of edge the input loss reads
-* 0.026 nA and 0.202 nA in the two ranges at ff_hot (gain and gain100 benches), as it did with
-* W 12 um and 4.2 um.
-xbalance nin vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=2.36 perim=6.6 ; 1.05 x 2.25 um, about 49 pA per um of edge at 125 C
+* 0.020 nA and 0.291 nA in the two ranges at ff_hot (gain and gain100 benches) on the plain card.
+* The card's own 600 pohm series resistance is below what double precision resolves across its
+* junction, so it left nanoamperes of false current in nin. rs_int=0 takes it out, as the kit's
+* _esd cards do for the same diode.
+xbalance nin vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.3625 perim=6.6 rs_int=0 ; 1.05 x 2.25 um, about 49 pA per um of edge at 125 C
 
 * estimated wire
 cw_park0 park0 vss 5f
