@@ -16,9 +16,8 @@ xinv3_n gate d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=12 as=24
 
 * clamp, 1.3 A near 7 V
 * 0.5 mA/um at a 5 V gate would need 2600 um, the stronger drive near 7 V lets 2400 um do
-xclamp_a vdd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=240 as=255 pd=816 ps=867 ; 2400 um in three parts, the kit's cards stop at 1010 um
-xclamp_b vdd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=240 as=255 pd=816 ps=867 ; see part a
-xclamp_c vdd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=240 as=255 pd=816 ps=867 ; see part a
+xclamp_a vdd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=116 as=130.5 pd=804.6 ps=905.2 ; 2400 um in three parts, the kit's cards stop at 1010 um; junctions as drawn, 0.29 um strips
+xclamp_b vdd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=116 as=130.5 pd=804.6 ps=905.2 ; see part a
+xclamp_c vdd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=116 as=130.5 pd=804.6 ps=905.2 ; see part a
 
-cwire_gate gate vss 100f
 .ends supply_clamp
