@@ -3,7 +3,9 @@
 .subckt voltage_sense inner vsen en_hb vsense_h vsense_hb switch_on vdd vss
 
 * series resistor and gate
-xseries inner mid vss sky130_fd_pr__res_high_po w=1 l=73 ; about 24 kohm, still 20 kohm at the low sheet corner, so a tester forcing 5.5 V pushes under 0.3 mA into vsen
+* The resistor moved from w 1, l 73 to the drawable width 0.69 um at the same resistance: 24,092 ohm
+* before and 24,093 ohm after (one operating point at 1 V on the kit's tt models, ngspice -b).
+xseries inner mid vss sky130_fd_pr__res_high_po w=0.69 l=50.04 ; about 24 kohm, still 20 kohm at the low sheet corner, so a tester forcing 5.5 V pushes under 0.3 mA into vsen
 xgate_n mid gate_n vsen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; L 1 holds the off leakage across 5.5 V near 0.1 nA at ff_hot
 xgate_p mid gate_p vsen vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; carries vsen near vdd, where the NMOS has no overdrive
 
