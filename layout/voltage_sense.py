@@ -45,8 +45,10 @@ def resistors(row, x):
         heads.append(poly_resistor(d, body, y, SERIES_L, SERIES_W))
     resistor_marks(d, body - 2.2, row.y0, body + SERIES_L + 2.2, row.y0 + 2 * RES_PITCH + SERIES_W)
 
-    # risers step 0.8 um to the right from strip to strip, so each one clears the heads above it
-    for i, nets in enumerate((("vss", "vss"), ("inner", "mid"), ("vss", "vss"))):
+    # Risers step 0.8 um to the right from strip to strip, so each one clears the heads above it.
+    # mid leaves at the left, next to the gate, because its wiring charge is dumped into vsen
+    # as the gate closes.
+    for i, nets in enumerate((("vss", "vss"), ("mid", "inner"), ("vss", "vss"))):
         for pad, net in zip(heads[i], nets):
             x0 = pad[0] + 0.8 * i
             d.via1(x0, pad[1], x0 + WIRE, pad[3])
@@ -78,7 +80,8 @@ def draw(name="voltage_sense"):
     for index, row in enumerate(rows):
         for net in row.tracks:
             reach.setdefault(net, []).append(index)
-    trunked = PORTS + sorted(net for net in reach if len(reach[net]) > 1 and net not in PORTS)
+    # mid takes the innermost trunk, to keep its wiring short
+    trunked = ["mid"] + PORTS + sorted(net for net in reach if len(reach[net]) > 1 and net not in PORTS + ["mid"])
     trunk_x = {net: X0 - 1.0 - i * TRUNK_PITCH for i, net in enumerate(trunked)}
     extent = {net: [] for net in trunked}
     for row in rows:
