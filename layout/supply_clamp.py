@@ -2,7 +2,7 @@
 import sys
 
 from devices import TAP, Drawing, Island, guard_ring, mim, poly_resistor, resistor_marks, via3, write_gds
-from precharge import Row, channel, nmos_group, pmos_group, pmos_line, widen_strips
+from rows import Row, channel, nmos_group, pmos_group, pmos_line, widen_strips
 
 # The strike's 1.33 A peak runs in two 20 um metal2 rails and in 2.6 um metal2 straps across the
 # clamp's fingers, each strap taking a tenth of an island's share.

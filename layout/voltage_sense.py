@@ -2,7 +2,7 @@
 import sys
 
 from devices import Drawing, guard_ring, poly_resistor, resistor_marks, write_gds
-from precharge import ROW_GAP, TRACK, TRUNK_PITCH, WIRE, Row, channel, nmos_group, pmos_group, pmos_line
+from rows import ROW_GAP, TRACK, TRUNK_PITCH, WIRE, Row, channel, nmos_group, pmos_group, pmos_line
 
 X0 = 2.0
 ROWS_X = X0 + 4.0
