@@ -1,6 +1,6 @@
 # JURA-PROBE
 
-DRAWN := drccm_core precharge pad_switch supply_clamp voltage_sense
+DRAWN := drccm_core precharge pad_switch supply_clamp voltage_sense pad_esd
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
 SEED300 ?= 7
@@ -48,12 +48,15 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the drawn blocks and their LEF abstracts, redrawn every time since it takes seconds
+# the drawn blocks and their LEF abstracts, redrawn every time since it takes seconds, and the pad ESD
+# path's own extracted netlist, which carries rs_int=0 on its diodes
 layout:
 	@for cell in $(DRAWN); do \
 	  $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds && \
 	  mkdir -p build/lef && $(LAYOUT_PYTHON) layout/lef.py build/gds/$$cell.gds build/lef/$$cell.lef || exit 1; \
 	done
+	@mkdir -p build/netlist
+	$(PYTHON) layout/diode_netlist.py --gds build/gds/pad_esd.gds --cell pad_esd --ports "pad inner vdd vss" build/netlist/pad_esd.spice
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/drccm_core.gds doc/drccm_core_layout.png --width 600
@@ -61,6 +64,7 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/pad_switch.gds doc/pad_switch_layout.png --width 600
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/supply_clamp.gds doc/supply_clamp_layout.png --width 600
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/voltage_sense.gds doc/voltage_sense_layout.png --width 600
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/pad_esd.gds doc/pad_esd_layout.png --width 600
 
 # 300 mismatch samples at tt with a seed other than CI's, recorded in the README
 mismatch300: layout

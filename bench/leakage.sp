@@ -24,14 +24,6 @@ vsel0 sel0_in 0 0
 .control
 set num_threads=1
 save v(vdd) v(vddl) v(pad) i(vpad) i(v.xbench.vpin0)
-save @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[isub]
-save @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[igidl] @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-save @r.xbench.xdut.xesd.xup_a.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-save @r.xbench.xdut.xesd.xup_b.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-save @r.xbench.xdut.xesd.xup2.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-save @r.xbench.xdut.xesd.xdown_a.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-save @r.xbench.xdut.xesd.xdown_b.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-save @r.xbench.xdut.xesd.xdown2.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
 op
 let supply = v(vdd)
 let logic = v(vddl)
@@ -48,16 +40,8 @@ alter vsel0 dc = $logic_v
 dc vpad 0 $supply_v 0.05
 let one_na = 1e9 * vecmax(abs(i(vpad)))
 
-* shares at the largest leakage with the channel selected
-* Each diode card's current is read in its 1.1 ohm resistor, which runs anode to cathode.
+* pad voltage and pin current at the largest leakage with the channel selected
 let worst = abs(i(vpad)) ge vecmax(abs(i(vpad)))
-* The switch's drain current adds its drain junction, impact ionisation and GIDL to the channel.
-let switch_i = @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[igidl] - @m.xbench.xdut.xswitch.xswitch.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-let upper_i = @r.xbench.xdut.xesd.xup_a.rsky130_fd_pr__diode_pd2nw_05v5_esd[i] + @r.xbench.xdut.xesd.xup_b.rsky130_fd_pr__diode_pd2nw_05v5_esd[i] + @r.xbench.xdut.xesd.xup2.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-let lower_i = @r.xbench.xdut.xesd.xdown_a.rsky130_fd_pr__diode_pw2nd_05v5_esd[i] + @r.xbench.xdut.xesd.xdown_b.rsky130_fd_pr__diode_pw2nd_05v5_esd[i] + @r.xbench.xdut.xesd.xdown2.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-let switch_na = 1e9 * abs(mean(worst * switch_i) / mean(worst))
-let diodes_na = 1e9 * abs(mean(worst * (upper_i - lower_i)) / mean(worst))
-let diodes_peak_na = 1e9 * vecmax(abs(upper_i - lower_i))
 let worst_v = mean(worst * v(pad)) / mean(worst)
 let iin_ua = 1e6 * mean(worst * i(v.xbench.vpin0)) / mean(worst)
 
@@ -66,9 +50,6 @@ echo "one_na = $&one_na"
 compose both values $none_v $&one_na
 let pad_na = vecmax(both)
 echo "pad_na = $&pad_na"
-echo "switch_na = $&switch_na"
-echo "diodes_na = $&diodes_na"
-echo "diodes_peak_na = $&diodes_peak_na"
 echo "worst_pad_v = $&worst_v"
 echo "iin_ua = $&iin_ua"
 .endc
