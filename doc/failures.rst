@@ -223,6 +223,6 @@ Pad ESD path on plain diode cards
 ---------------------------------
 Row ``pad_esd_leakage``, 8 nA on the block alone, and ``pad_leakage`` and ``esd_strike`` on the whole circuit. Magic has no ``_esd`` diode type, so the drawn primaries and secondaries extract as the plain pd2nw and pw2nd cards, and the schematic now uses those cards too.
 
-1. The block signed off on Magic's own netlist, in which every diode keeps the card's default rs_int of 600 pohm: ``pad_esd_leakage`` read 62820 nA at tt, 28328 nA at ss_cold, 77160 nA at fs_cold_hv, 63549 nA at ff_hot and 31020 nA at ss_hot_lv (``signoff run signoff/pad_esd.toml`` with no ``extracted`` netlist). At ff_hot the DC sweep read 46154 nA and the 1 s ramp 63549 nA. The series resistance is below what double precision resolves next to the junction's conductance, so the operating point kept a KCL residual at the pad that is no real current.
+1. The block signed off on Magic's own netlist, in which every diode keeps the card's default rs_int of 600 pohm: ``pad_esd_leakage`` read 62820 nA at tt, 28328 nA at ss_cold, 77160 nA at fs_cold_hv, 63549 nA at ff_hot and 31020 nA at ss_hot_lv (``signoff run signoff/pad_esd.toml`` with no ``extracted`` netlist). At ff_hot the DC sweep read 46154 nA and the 1 s ramp 63549 nA. The schematic on the same cards read 49922 nA and 63549 nA there (``signoff sim signoff/pad_esd.toml esd_leakage --corner ff_hot --schematic`` on a scratch copy without rs_int). The series resistance is below what double precision resolves next to the junction's conductance, so the operating point kept a KCL residual at the pad that is no real current.
 2. Kept: ``layout/diode_netlist.py`` runs Magic on the block's GDS with the sign-off extraction settings and writes the block's own netlist with rs_int=0 on every diode, and ``make layout`` writes it to ``build/netlist/pad_esd.spice``. On that netlist the row reads 0.026 nA at tt, 0.015 nA at ss_cold, 0.028 nA at fs_cold_hv, 6.067 nA at ff_hot and 6.054 nA at ss_hot_lv, with the DC sweep and the ramp within 0.7 pA of each other at each corner (``signoff run signoff/pad_esd.toml``).
    On the whole circuit with the drawn block, ``pad_leakage`` reads 6.72 nA at ff_hot (``leakage`` bench), ``esd_strike`` 5.94 V at ff_hot and 6.11 V at tt (``strike`` bench), and every gain row holds at tt (``gain`` bench, gain 10.002 to 10.004), each one bench with ``--samples 0 -j 1``.
