@@ -1,7 +1,8 @@
 * pad ESD path, primary diodes, series resistor, secondary diodes
-* The diodes are the plain cards that Magic extracts from the drawing. Each one is given
-* rs_int=0: the card's own 600 pohm series resistance is below what double precision resolves
-* next to the node conductances, and it left tens of microamperes of false current at the pad.
+* The diodes are the plain cards that Magic extracts from the drawing. The card's own 600 pohm
+* series resistance is below what double precision resolves across its junction, so it left tens
+* of microamperes of false current at the pad. rs_int=0 takes it out, as the kit's _esd cards do
+* for the same diode.
 
 .subckt pad_esd pad inner vdd vss
 
