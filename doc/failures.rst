@@ -5,7 +5,7 @@ Each note gives what failed, the run that showed it, its cause and the fix. Wher
 
 Diode card residuals
 --------------------
-The kit's plain pd2nw and pw2nd diode cards carry about 1e-9 ohm of internal series resistance. With 250 um2 or more in one instance, the operating point left a KCL error of about 0.12 mA at the pad, and the mismatch bench read a gain of -2.3. The fix was the kit's _esd diode cards, which have no internal series node and a 1.1 ohm resistor outside it (``signoff sim signoff/jura_probe.toml mismatch --corner tt`` then read 10.001).
+The kit's plain pd2nw and pw2nd diode cards carry about 1e-9 ohm of internal series resistance. With 250 um2 or more in one instance, the operating point left a KCL error of about 0.12 mA at the pad, and the mismatch bench read a gain of -2.3. The fix was the kit's _esd diode cards, which have no internal series node and a 1.1 ohm resistor outside it (``signoff sim signoff/jura_probe.toml mismatch --corner tt`` then read 10.001). The drawn diodes later moved back to the plain cards, with the internal resistance set to zero on each instance (Pad ESD path on plain diode cards, Balance junction on the plain card).
 
 Clamp wider than the model bins
 -------------------------------
@@ -226,3 +226,22 @@ Row ``pad_esd_leakage``, 8 nA on the block alone, and ``pad_leakage`` and ``esd_
 1. The block signed off on Magic's own netlist, in which every diode keeps the card's default rs_int of 600 pohm: ``pad_esd_leakage`` read 62820 nA at tt, 28328 nA at ss_cold, 77160 nA at fs_cold_hv, 63549 nA at ff_hot and 31020 nA at ss_hot_lv (``signoff run signoff/pad_esd.toml`` with no ``extracted`` netlist). At ff_hot the DC sweep read 46154 nA and the 1 s ramp 63549 nA. The schematic on the same cards read 49922 nA and 63549 nA there (``signoff sim signoff/pad_esd.toml esd_leakage --corner ff_hot --schematic`` on a scratch copy without rs_int). The series resistance is below what double precision resolves next to the junction's conductance, so the operating point kept a KCL residual at the pad that is no real current.
 2. Kept: ``layout/diode_netlist.py`` runs Magic on the block's GDS with the sign-off extraction settings and writes the block's own netlist with rs_int=0 on every diode, and ``make layout`` writes it to ``build/netlist/pad_esd.spice``. On that netlist the row reads 0.026 nA at tt, 0.015 nA at ss_cold, 0.028 nA at fs_cold_hv, 6.067 nA at ff_hot and 6.054 nA at ss_hot_lv, with the DC sweep and the ramp within 0.7 pA of each other at each corner (``signoff run signoff/pad_esd.toml``).
    On the whole circuit with the drawn block, ``pad_leakage`` reads 6.72 nA at ff_hot (``leakage`` bench), ``esd_strike`` 5.94 V at ff_hot and 6.11 V at tt (``strike`` bench), and every gain row holds at tt (``gain`` bench, gain 10.002 to 10.004), each one bench with ``--samples 0 -j 1``.
+
+Balance junction on the plain card
+----------------------------------
+Rows ``input_loss`` and ``input_loss100``, 0.4 nA. The steering mux's balance junction on nin moved from the _esd card to the plain pd2nw card that Magic extracts, so that the mux can be drawn and compared. With the card's own series resistance (rs_int of 600 pohm) the input loss read 6.56 nA in the high range and 7.47 nA in the low range at ff_hot (gain and gain100 benches), where the _esd card had read at most 0.282 nA in the low range. The diode on its own (a deck of the junction alone at 5.5 V and 125 C) leaked 0.326 nA on both cards, so the false current comes from the solution of the whole circuit, where 600 pohm against the nodes' conductances is below double precision. With ``rs_int=0`` on the instance the loss read 0.020 nA (the gain bench's ff_hot deck) and 0.291 nA (``signoff sim signoff/jura_probe.toml gain100 --corner ff_hot``), and the low range's gain 99.60 to 100.18.
+
+Drawn supply clamp
+------------------
+The block's own row ``supply_clamp_peak`` (``signoff run signoff/supply_clamp.toml``), 10 V with the strike's 1.33 A peak into vdd and the chip unpowered. The clamp NMOS is three islands of 16 fingers between a 20 um vss rail and a 20 um vdd rail, with the RC trigger and its inverters above.
+
+1. The first drawing's trigger resistor met the metal2 trunks, which LVS found as a short, and its metal3 and metal4 vias lacked their enclosure (m3.4 and m4.3). Both were redrawn.
+2. The strike bench read the struck current inside the strike network's subcircuit (``i(xstrike_pos.vsense)``), which the simulator does not save. A zero-volt source at the top level now carries it.
+3. On the block alone at tt, the negative strike peaked at 5.69 V on the schematic and at 1.70 V on the extracted block, while the positive strike, which sets the row, peaked at 5.01 V on the extraction. LVS matches the two, and the cause of the difference was not found. The whole circuit's ``esd_strike`` read 6.16 V at tt on the drawn clamp against 6.04 V on its schematic.
+
+Drawn voltage-sense block
+-------------------------
+The block's own row ``voltage_sense_error`` (``signoff run signoff/voltage_sense.toml``), 1 mV, and the whole circuit's ``vsense_mode_change``, 0.3 mA. The series resistor is res_high_po 0.69 um wide and 50.04 um long (24,093 ohm at tt against 24,092 ohm for the schematic's 1 um width), since the kit draws no 1 um res_high_po.
+
+1. The block's first read-error deck did not save v(vdd), which its measure needs, so it gave no figure. It now saves it.
+2. With the node between the resistor and the gate (mid) taken out at the resistor's far end, mid carried 19.6 fF of wiring, and the charge the gate dumps into vsen at a change of mode read 0.2078 mA at tt and 0.1827 mA at ff_hot (``vsense_mode`` bench). mid now leaves at the gate's end of the resistor on the innermost trunk, 11.4 fF. Kept.
