@@ -1,5 +1,6 @@
 # device and wiring drawing shared by the layout scripts (sizes in um)
 import os
+import sys
 
 import klayout.db as db
 
@@ -209,6 +210,17 @@ def guard_ring(d, x0, y0, x1, y1, metal_sides, n_type=False):
             d.cuts("mcon", a, b, c, e, 0.06, 0.06)
             d.box("met1", a, b, c, e)
     return x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP
+
+
+def thick_oxide(d):
+    # one marker over everything
+    box = d.cell.dbbox()
+    d.box("hvi", box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5)
+
+
+def draw_to_gds(draw, name):
+    path = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds"
+    write_gds(draw(), path)
 
 
 def write_gds(d, path):

@@ -1,7 +1,5 @@
 # DRCCM core layout on SKY130, drawn with klayout.db (all sizes in um)
-import sys
-
-from devices import STRIP, TAP, Drawing, Island, guard_ring, tap_strip, write_gds
+from devices import STRIP, TAP, Drawing, Island, draw_to_gds, guard_ring, tap_strip, thick_oxide
 
 
 # Every mirror device is one island of two fingers (source, gate, drain, gate, source in y).
@@ -428,16 +426,9 @@ def draw(name="drccm_core"):
         low, high = bus_y[net]
         d.label("met3", net, middle, (low + high) / 2)
 
-    # one thick-oxide marker over everything
-    extent = d.cell.dbbox()
-    d.box("hvi", extent.left - 0.5, extent.bottom - 0.5, extent.right + 0.5, extent.top + 0.5)
+    thick_oxide(d)
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/drccm_core.gds"
-    write_gds(draw(), output)
-
-
 if __name__ == "__main__":
-    main()
+    draw_to_gds(draw, "drccm_core")

@@ -1,7 +1,5 @@
 # pad ESD path: primary diode fingers round a pad bar, the series resistor and the secondary pair at inner
-import sys
-
-from devices import TAP, Drawing, guard_ring, poly_resistor, resistor_marks, tap_strip, write_gds
+from devices import TAP, Drawing, draw_to_gds, guard_ring, poly_resistor, resistor_marks, tap_strip
 from rows import ntap_strip
 
 FINGER = 0.8
@@ -108,10 +106,5 @@ def draw():
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pad_esd.gds"
-    write_gds(draw(), output)
-
-
 if __name__ == "__main__":
-    main()
+    draw_to_gds(draw, "pad_esd")

@@ -1,7 +1,5 @@
 # pad switch: one 10-finger NMOS, drain (inner) strips out to the left in metal2, source (out) strips to the right in metal1
-import sys
-
-from devices import TAP, Drawing, Island, guard_ring, write_gds
+from devices import TAP, Drawing, Island, draw_to_gds, guard_ring, thick_oxide
 
 WIDTH = 20.0
 LENGTH = 0.5
@@ -44,15 +42,9 @@ def draw():
     ring = guard_ring(d, inner_x0 - 1.0, -1.5, out_x1 + 1.0, device.height + 1.5, ("bottom",))
     d.label("met1", "vss", (ring[0] + ring[2]) / 2, ring[1] + TAP / 2)
 
-    box = d.cell.dbbox()
-    d.box("hvi", box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5)
+    thick_oxide(d)
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pad_switch.gds"
-    write_gds(draw(), output)
-
-
 if __name__ == "__main__":
-    main()
+    draw_to_gds(draw, "pad_switch")

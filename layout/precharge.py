@@ -1,10 +1,8 @@
 # precharge block layout on SKY130, drawn with klayout.db (all sizes in um)
-import sys
-
-from devices import (BAR, STRIP, TAP, Drawing, Island, SplitIsland, guard_ring, mim, poly_resistor,
-                     resistor_marks, tap_strip, via3, write_gds)
-from rows import (ROW_GAP, TRACK, TRUNK_PITCH, WIRE, Row, channel, mos, nmos_group, ntap_strip, pmos_group,
-                  pmos_line, spine_x, start_of, strip_half, via1_strip)
+from devices import (BAR, STRIP, TAP, Drawing, Island, SplitIsland, draw_to_gds, mim, poly_resistor,
+                     resistor_marks, tap_strip, thick_oxide, via3)
+from rows import (ROW_GAP, WIRE, Row, channel, mos, nmos_group, ntap_strip, pmos_group, pmos_line,
+                  ring_and_trunks, spine_x, start_of, strip_half, tracks_to_trunks, trunk_nets, via1_strip)
 
 
 X0 = 2.0
@@ -275,20 +273,7 @@ def draw(name="precharge"):
     channel(d, row)
 
     # trunks: ports first, then every net that reaches more than one channel
-    reach = {}
-    for index, row in enumerate(rows):
-        for net in row.tracks:
-            reach.setdefault(net, []).append(index)
-    trunked = [net for net in PORTS] + sorted(net for net in reach if len(reach[net]) > 1 and net not in PORTS)
-    trunk_x = {net: X0 - 1.0 - i * TRUNK_PITCH for i, net in enumerate(trunked)}
-    extent = {net: [] for net in trunked}
-    for row in rows:
-        for net, (y, x0, x1) in row.tracks.items():
-            if net in trunk_x:
-                x0 = trunk_x[net] - WIRE / 2
-                d.via1(x0, y - TRACK / 2, x0 + WIRE, y + TRACK / 2)
-                extent[net].append(y)
-            d.box("met1", x0, y - TRACK / 2, x1, y + TRACK / 2)
+    trunk_x, extent = tracks_to_trunks(d, rows, trunk_nets(rows, list(PORTS)), X0)
 
     # capacitors over the small devices, away from the pair's gates: bottom plates to the vss trunk
     # in metal3, top plates to their trunks in metal4
@@ -308,32 +293,11 @@ def draw(name="precharge"):
         d.via2(top_x - WIRE / 2, strip[0], top_x + WIRE / 2, strip[1])
         extent[net].append(sum(strip) / 2)
 
-    # guard ring round the block, tied to the vss trunk on its bottom side
-    box = d.cell.dbbox()
-    low_x = min(trunk_x.values()) - 2.0
-    ring = guard_ring(d, low_x, box.bottom - 2.0, box.right + 2.0, box.top + 2.0, ("bottom",))
-    extent["vss"].append(ring[1] + TAP / 2)
-    d.via1(trunk_x["vss"] - WIRE / 2, ring[1], trunk_x["vss"] + WIRE / 2, ring[1] + TAP)
+    ring_and_trunks(d, trunk_x, extent, PORTS)
 
-    for net, x in trunk_x.items():
-        ys = extent[net]
-        if not ys:
-            raise ValueError(f"trunk {net} reaches no track")
-        low, high = min(ys) - 0.5, max(ys) + 0.5
-        d.box("met2", x - WIRE / 2, low, x + WIRE / 2, high)
-        if net in PORTS:
-            d.label("met2", net, x, (low + high) / 2)
-
-    # one thick-oxide marker over everything
-    extent_box = d.cell.dbbox()
-    d.box("hvi", extent_box.left - 0.5, extent_box.bottom - 0.5, extent_box.right + 0.5, extent_box.top + 0.5)
+    thick_oxide(d)
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/precharge.gds"
-    write_gds(draw(), output)
-
-
 if __name__ == "__main__":
-    main()
+    draw_to_gds(draw, "precharge")

@@ -155,3 +155,44 @@ def channel(d, row):
             d.via1(x0, y - TRACK / 2, x1, y + TRACK / 2)
         row.tracks[net] = [y, min(pin[1] for pin in pins), max(pin[2] for pin in pins)]
     return base + len(nets) * TRACK_PITCH
+
+
+def trunk_nets(rows, first):
+    # the given nets first, then every net that reaches more than one channel
+    reach = {}
+    for index, row in enumerate(rows):
+        for net in row.tracks:
+            reach.setdefault(net, []).append(index)
+    return first + sorted(net for net in reach if len(reach[net]) > 1 and net not in first)
+
+
+def tracks_to_trunks(d, rows, trunked, x0):
+    # metal1 tracks, each via1 onto its trunk left of x0
+    trunk_x = {net: x0 - 1.0 - i * TRUNK_PITCH for i, net in enumerate(trunked)}
+    extent = {net: [] for net in trunked}
+    for row in rows:
+        for net, (y, track_x0, track_x1) in row.tracks.items():
+            if net in trunk_x:
+                track_x0 = trunk_x[net] - WIRE / 2
+                d.via1(track_x0, y - TRACK / 2, track_x0 + WIRE, y + TRACK / 2)
+                extent[net].append(y)
+            d.box("met1", track_x0, y - TRACK / 2, track_x1, y + TRACK / 2)
+    return trunk_x, extent
+
+
+def ring_and_trunks(d, trunk_x, extent, ports):
+    # guard ring round the block, tied to the vss trunk on its bottom side
+    box = d.cell.dbbox()
+    low_x = min(trunk_x.values()) - 2.0
+    ring = guard_ring(d, low_x, box.bottom - 2.0, box.right + 2.0, box.top + 2.0, ("bottom",))
+    extent["vss"].append(ring[1] + TAP / 2)
+    d.via1(trunk_x["vss"] - WIRE / 2, ring[1], trunk_x["vss"] + WIRE / 2, ring[1] + TAP)
+
+    for net, x in trunk_x.items():
+        ys = extent[net]
+        if not ys:
+            raise ValueError(f"trunk {net} reaches no track")
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        d.box("met2", x - WIRE / 2, low, x + WIRE / 2, high)
+        if net in ports:
+            d.label("met2", net, x, (low + high) / 2)

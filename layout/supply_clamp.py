@@ -1,7 +1,6 @@
 # supply clamp layout on SKY130, drawn with klayout.db (all sizes in um)
-import sys
-
-from devices import TAP, Drawing, Island, guard_ring, mim, poly_resistor, resistor_marks, via3, write_gds
+from devices import (TAP, Drawing, Island, draw_to_gds, guard_ring, mim, poly_resistor, resistor_marks,
+                     thick_oxide, via3)
 from rows import Row, channel, nmos_group, pmos_group, pmos_line, widen_strips
 
 # The strike's 1.33 A peak runs in two 20 um metal2 rails and in 2.6 um metal2 straps across the
@@ -175,16 +174,9 @@ def draw(name="supply_clamp"):
     d.label("met2", "vss", (rail_left + rail_right) / 2, vss_top / 2)
     d.label("met2", "vdd", (rail_left + rail_right) / 2, vdd_bottom + RAIL / 2)
 
-    # one thick-oxide marker over everything
-    extent_box = d.cell.dbbox()
-    d.box("hvi", extent_box.left - 0.5, extent_box.bottom - 0.5, extent_box.right + 0.5, extent_box.top + 0.5)
+    thick_oxide(d)
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/supply_clamp.gds"
-    write_gds(draw(), output)
-
-
 if __name__ == "__main__":
-    main()
+    draw_to_gds(draw, "supply_clamp")
