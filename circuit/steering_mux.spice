@@ -53,7 +53,8 @@ xguard_en copy en_h guard vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.5
 * gain. The reverse current of this p+ junction to vdd cancels most of it. It hardly depends on the
 * voltage across it, so it holds from 3.0 V to 5.5 V. Its edge follows the switches' width, since
 * most of what it cancels is theirs: with W 20 um switches and 6.6 um of edge the input loss reads
-* 0.020 nA and 0.291 nA in the two ranges at ff_hot (gain and gain100 benches) on the plain card.
+* 0.141 nA and 0.294 nA in the two ranges at ff_hot on the plain card, with the pad path drawn
+* (gain and gain100 benches).
 * The card's own 600 pohm series resistance is below what double precision resolves across its
 * junction, so it left nanoamperes of false current in nin. rs_int=0 takes it out, as the kit's
 * _esd cards do for the same diode.

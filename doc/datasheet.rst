@@ -3,7 +3,7 @@ JURA-PROBE datasheet
 
 JURA-PROBE is an analog current test port for a battery power-management chip on SKY130. It copies one of four internal bias currents to an ESD-protected pad as a sinking current at a gain of 10, or of 100 in its low range, so that a production tester can force the pad voltage, read the current and trim the chip's references without probing internal nodes. A 4:1 steering mux picks the channel and parks the other three in diode-connected dummies. Each of its paths is a guarded pair of switches whose middle node, while the path is open, is held at a copy of nin, so a deselected channel cannot drain the input. A dynamically regulated cascode current mirror (DRCCM) makes the copy, and its regulation loop runs on a bias current mirrored from the input, so the two mirror drains sit at the same voltage at every input level. A series NMOS switch and a dual-diode ESD path lead to the pad. The tester reaches the port through a keyed serial test-entry controller, which needs a 16-bit key before it enables the pad.
 
-Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core and the precharge block are drawn by klayout.db scripts.
+Every analog block is hand-written SPICE on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the controller is SystemVerilog on sky130_fd_sc_hd, and the DRCCM core, the precharge block and the pad path (pad switch, ESD path, voltage-sense block and supply clamp) are drawn by klayout.db scripts. The steering mux and the level shifters are not drawn yet.
 
 Block diagram
 -------------
@@ -107,7 +107,7 @@ While the port is off the copier's output is parked on nin, and its tail and the
 
 The copier, the boost pair and the pad hold run on a reference of their own inside the precharge block, a beta multiplier on res_high_po. Its current does not follow vdd, so the copier is as fast at 3.0 V as at 5.5 V. It rises with temperature and falls with the resistor's sheet, about 2.4 uA a unit at tt, and the copier's tail is eight units. A start-up injector lifts the reference at every enable and carries nothing once it runs (its sense branch draws about 15 nA), and the whole reference is off while en and pre are both low, so the reset state still draws no static current. The reference is running within about 1 us of the enable (row ``reference_startup``).
 
-At tt, 5.0 V and 50 uA the port draws 63.8 uA from vdd and vddl with both blocks drawn (row ``supply_current``, at most 120 uA, CI run of f9fad00). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input, on the block's schematic before it was drawn):
+At tt, 5.0 V and 50 uA the port draws 63.8 uA from vdd and vddl with six blocks drawn (row ``supply_current``, at most 120 uA, CI run of 601a8fc). The precharge block's branches, from the device currents of an operating point at tt with the port on (``mismatch`` deck with the port's currents printed, 5 uA input, on the block's schematic before it was drawn):
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,32 @@ In voltage mode the tester reads one internal voltage, vsen, on the same pad as 
 The gate and the pad switch are interlocked in the vdd domain, after the shifters. The shifters rise in about 2 ns and fall in 10 to 20 ns, so gating by the shifter outputs alone would close the gate before the pad switch opens. The pad switch's gate (switch_on) is the NOR of en_hb, vsense_h and the gate's own enable, and the gate's enable is the NOR of vsense_hb and switch_on, so each side turns on only once the other's gate has fallen.
 
 The read error is the source resistance (up to 50 kohm) and the 24 kohm path into the meter's resistance, plus the leakage at the pad through them. With a 1 Gohm meter it stays under 1 mV (row ``vsense_error``).
+
+Pad path and ESD
+~~~~~~~~~~~~~~~~
+
+The pad switch is one NMOS of ten 20 um fingers at L 0.5 um, and drops at most 74 mV at 500 uA (ss_cold, row ``pad_switch_drop`` on the drawn switch alone, CI run of 601a8fc). Between inner and the pad sits the ESD path: a primary diode pair at the pad, a 210 ohm res_high_po, and a secondary pair at inner, where the switch and the voltage-sense gate connect. Each primary diode is four fingers of 0.8 by 12.5 um, 106 um of edge for the 1.33 A peak of a 2 kV human-body strike, and each secondary is 0.8 by 8.2 um. The supply clamp between vdd and vss is an RC-triggered NMOS of 2400 um, which a strike turns on and a supply ramp of 20 us or slower does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - port-off pad leakage, ff_hot, pad 0 V to vdd
+     - 6.72 nA (at most 20)
+     - ``pad_leakage``, CI run of 601a8fc
+   * - the ESD path alone, ff_hot
+     - 6.07 nA (at most 8)
+     - ``pad_esd_leakage``, CI run of 601a8fc
+   * - peak on any pin pair in a 2 kV strike
+     - 6.34 V (at most 10)
+     - ``esd_strike``, five corners, CI run of 601a8fc
+   * - vdd with the strike into vdd, the clamp alone
+     - 5.47 V (at most 10)
+     - ``supply_clamp_peak``, five corners, CI run of 601a8fc
+
+The strike figures are estimates, because the kit's diode, resistor and MOS cards are not rated for a strike and hold no series resistance of the diodes' wells. The diodes are the kit's plain pd2nw and pw2nd cards, which Magic extracts from the drawing, with ``rs_int=0`` on every instance. The card's own 600 pohm of series resistance is below what double precision resolves next to the junction, and on it the operating point left tens of microamperes of false current at the pad, so the drawn ESD path is simulated on the project's own extracted netlist (``layout/diode_netlist.py``, written by ``make layout``).
 
 DRCCM against a plain cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -186,7 +212,7 @@ Note that the DRCCM's flatness at 50 uA is near what the solver can resolve. At 
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every own row of the project at each of the five corners, from ``signoff run signoff/jura_probe.toml``, ``signoff run signoff/drccm_core.toml`` and ``signoff run signoff/precharge.toml`` as ``.ci/run`` ran them on a clean clone of commit f9fad00 (SIGNOFF PASS for all three; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, drawn blocks extracted" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance, the drawn precharge block extracted with its wiring capacitance, and the other blocks as schematics with estimated wire loads. "drawn core alone" and "drawn precharge alone" are the rows of each block's own configuration. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
+Every row of the specification and every own row of the project at each of the five corners, from ``signoff run`` on ``signoff/jura_probe.toml`` and on the six drawn blocks' own configurations as ``.ci/run`` ran them on a clean clone of commit 601a8fc (SIGNOFF PASS for all seven; table written by ``doc/datasheet_table.py`` from those runs' values). The value given is the worst at that corner; a mismatch row gives its statistic over 30 samples at tt. "transistors, drawn blocks extracted" means the whole circuit on transistors with the drawn DRCCM core extracted with its wiring resistance, the other five drawn blocks extracted with their wiring capacitance, and the steering mux and the level shifters as schematics with estimated wire loads. "drawn core alone", "drawn pad switch alone" and the like are the rows of each block's own configuration. "model" rows compare the Verilog-A model with the same transistor path. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +287,22 @@ Curves
 
    The drawn precharge block, 212.59 by 296.80 um (``make layout-png``). The input pair's eight columns in common centroid fill the top left, with the load mirror's four columns to their right. Below them are the line switches beside the tail and the cascodes, then the reference and bias NMOS, and the rows of small PMOS and NMOS under the two MIMs. The reference's resistor with its two dummies lies along the bottom, and the timer resistor runs up the left side beside the metal2 trunks, where the ports are labelled.
 
+.. figure:: pad_switch_layout.png
+
+   The drawn pad switch, 30.31 by 13.44 um (``make layout-png``). Ten fingers of 20 um, the drain strips rising to the inner collector in metal2 on the left and the source strips running to the out collector in metal1 on the right, in a p+ guard ring on vss.
+
+.. figure:: pad_esd_layout.png
+
+   The drawn ESD path, 26.21 by 38.78 um (``make layout-png``). The upper primary diode's four p+ fingers sit in the n-well at the top and the lower diode's four n+ fingers at the bottom, both on the pad bar across the middle, which ends in the 210 ohm res_high_po. The secondary pair stands at the right beside inner.
+
+.. figure:: voltage_sense_layout.png
+
+   The drawn voltage-sense block, 76.09 by 47.05 um (``make layout-png``). The transmission gate and the interlock's two NOR gates sit in rows above the 24 kohm res_high_po, with mid taken out at the gate's end of the resistor.
+
+.. figure:: supply_clamp_layout.png
+
+   The drawn supply clamp, 189.55 by 102.37 um (``make layout-png``). Three islands of 16 fingers of the clamp NMOS between the 20 um vss rail (bottom) and vdd rail, with the inverters, the trigger MIM and the trigger's res_xhigh_po above the vdd rail.
+
 Tester procedure
 ----------------
 
@@ -269,7 +311,7 @@ Tester procedure
 3. Frame. Drive cs_n low, then clock the 24 bits into sdi MSB first on the rising edges of sclk (change sdi and cs_n on the falling edges, up to 10 MHz). The key is ``0xB62D``, and the command byte is ``0x80 + ch`` to enable channel ch at a gain of 10, or ``0x84 + ch`` for the low range (gain 100, 50 nA to 5 uA).
 4. Pre window. Keep cs_n low for at least 8 us after the 24th rising edge, or 30 us in the low range; the clock may keep running. Then raise cs_n.
 5. Read. Wait at least 20 us after the 24th rising edge before reading the pad current, or 100 us in the low range. Every settling row of the gain-10 path (channel switch, enable, pad recovery) is held to 20 us from its edge, and the low range's channel switch (``settling100``) to 100 us.
-6. Leakage. Do not subtract a port-off reading. With the port off the pad leaks up to 20 nA at 125 C through the open pad switch and the ESD diodes, but with the port on that path is not there: the pad side then adds under 0.1 nA. What the port loses at low currents is taken from the input, between the pin and N1, where no pad reading can see it, and the guarded steering holds it to the ``input_loss`` row (0.4 nA at most at 125 C). It is already inside every gain row.
+6. Leakage. Do not subtract a port-off reading. With the port off the pad leaks up to 20 nA at 125 C through the open pad switch and the ESD diodes. With the port on, the pad and inner sit in the window, and the ESD path's junctions still leak a few nanoamperes at 125 C, which the pad reading carries at full size, so a tenth of it counts at the input at a gain of 10. The rest of what the port loses at low currents is taken from the input, between the pin and N1, where no pad reading can see it. The ``input_loss`` row reads both sides together (0.4 nA at most at 125 C), and it is already inside every gain row.
 7. Next channel. Send the next frame and repeat from step 4. A wrong key turns the port off and returns it to the gain of 10.
 8. Range ratio. The low range's gain spreads by about 1% from part to part, because N1a is a single instance. Where a low-range read needs better, read one channel that carries about 200 nA in both ranges, take the ratio of the two pad currents, and divide every low-range read by ten times that ratio instead of by 100. The gain-10 read is taken as 10 exactly. N1a's offset then cancels, except for the change of its gm/Id between 200 nA and the current read, and the scatter of a 50 nA read falls to the ``gain100_calibrated`` row. Of the overlap currents (200 nA to 5 uA) 200 nA gives the least scatter.
 9. Voltage read. Set the tester to force 0 A (or read with a meter of 1 Gohm or more) before sending a voltage frame, command byte ``0x88 + ch`` (en and vsense set, the channel bits unused). No pre window is needed, and cs_n can rise after the 24th bit. Read the pad after the source resistance of vsen and the pad's capacitance have settled, and send a current frame (or a wrong key) to leave voltage mode. A tester that still forces the pad in voltage mode pushes up to 0.3 mA into vsen (row ``vsense_misuse``), which vsen's source must tolerate.
@@ -296,8 +338,8 @@ The rows hold for vdd 3.0 V to 5.5 V, vddl 1.62 V to 1.98 V, -40 C to 125 C, inp
 Open rows
 ---------
 
-Every locked row is met at the five corners. The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is met at every corner, at most 0.065% at ff_hot. At 50 nA the low range does better than the stretch row asks of the gain-10 path: its gain reads 99.55 at ff_hot and at least 99.57 elsewhere, and the pad current is 5 uA rather than 500 nA, so a tester's error counts a tenth as much.
+Every locked row and every own row is met at the five corners (CI run of 601a8fc). The stretch row (gain within 0.5% from 50 nA to 70 uA, from the model) is met at every corner, at most 0.23% at ss_hot_lv. At 50 nA the low range does better than the stretch row asks of the gain-10 path: its gain reads at least 99.59 (ff_hot), and the pad current is 5 uA rather than 500 nA, so a tester's error counts a tenth as much.
 
-One row of our own is missed. ``line_tau_200n``, the joined line's time constant at 200 nA, reads 9.28 us at ss_hot_lv and 9.17 us at ff_hot against the 9 us bound that the design review set for settling, because the core drawn as 121 identical instances carries about 1 pF more wiring on g2. The settling rows it stands for are met (8.0 to 8.2 us). The row stands in ``signoff/pending`` with its three attempts in the design failures.
+The steering mux and the level shifters are not drawn yet and stand in ``signoff/pending``. Their schematics carry estimated wire loads, as do the wires between blocks until the top is drawn.
 
 The bench that drives the whole circuit by key frames through the synthesised controller on the kit's transistor-level cells takes about 15 minutes a corner, so it runs outside CI (``make frames``) and stands in ``signoff/pending``. It has not been run since the precharge reference, nor at ss_hot_lv. In CI the controller is held by its testbench and reset test on the RTL and the gate netlist, and the locked function rows by the bench that drives the port's control pins.

@@ -246,9 +246,9 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 34
      - The ESD diode cards (``_esd``) cannot pass LVS, because Magic extracts the plain pd2nw and pw2nd diodes, 1.54 times off in area.
      - high
-     - Belongs to the drawing of pad_esd and the steering mux: the schematics move to the card the layout extracts as, and the diodes are resized on it. Not done yet. The mux's balance junction was resized on the ``_esd`` card for the wider switches (row 27).
-     - LVS of pad_esd and steering_mux, ``pad_leakage`` and ``input_loss`` on the drawn blocks.
-     - Open.
+     - pad_esd and the steering mux's balance junction move to the plain pd2nw and pw2nd cards that Magic extracts, with ``rs_int=0`` on every instance, because the card's 600 pohm of series resistance left false currents of tens of microamperes at the pad and nanoamperes on nin (the design failures). The primaries are four 0.8 by 12.5 um fingers a side and the secondaries 0.8 by 8.2 um, checked at ff_hot for leakage and strike. The drawn ESD path is signed off on the project's own extraction (``layout/diode_netlist.py``, Magic's netlist with ``rs_int=0`` on each diode).
+     - LVS of pad_esd in ``signoff run signoff/pad_esd.toml`` with its row ``pad_esd_leakage``, and ``pad_leakage``, ``esd_strike``, ``input_loss`` and ``input_loss100`` on the whole circuit. The mux's LVS comes with its drawing.
+     - pad_esd passes LVS, and ``pad_esd_leakage`` reads 6.07 nA at ff_hot against 8. On the whole circuit with the pad path drawn, ``pad_leakage`` reads 6.72 nA at ff_hot (7.89 nA before), ``esd_strike`` 5.94 to 6.34 V, ``input_loss`` at most 0.141 nA and ``input_loss100`` at most 0.294 nA (CI run of 601a8fc). Fixed for pad_esd. The mux's balance junction is on the plain card and waits for the mux's drawing.
    * - 35
      - The row proposed for the drawn mux cannot bias the selected path, since no channel can be selected with its pin at 0 V.
      - high
@@ -274,5 +274,17 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
      - The join gate's riser keeps 2 um away from the nin spine, and the switch that parks cout on nin sits among the line switches, so that no nin track runs beside the join's: 0.86 fF.
      - ``settling`` at five corners and ``settling_mismatch``.
      - ``settling`` reads 8.38 to 9.76 us at the five corners and ``settling_mismatch`` at most 15.33 us over 30 samples (CI run of f9fad00). Fixed.
+   * - 39
+     - (drawn pad path) The whole circuit's port-off pad leakage and the sense isolation were read at ff_hot only, where the specification states them, so a drawn junction whose leakage did not follow temperature would not show.
+     - low
+     - Own row ``pad_leakage_corners`` reads the port-off leakage at the other four corners with the same 20 nA bound, and ``vsense_isolation`` is read at all five corners.
+     - ``pad_leakage_corners`` at tt, ss_cold, fs_cold_hv and ss_hot_lv, and ``vsense_isolation`` at five corners.
+     - ``pad_leakage_corners`` reads at most 6.10 nA and ``vsense_isolation`` at most 0.139 nA (CI run of 601a8fc). Fixed.
+   * - 40
+     - (drawn supply clamp) On the block alone at tt the negative strike peaked at 5.69 V on the schematic and at 1.70 V on the extracted block, while LVS matches the two.
+     - low
+     - None yet. The cause was not found, so the extracted figure is not taken as the better one. The row ``supply_clamp_peak`` takes the larger of the two strikes.
+     - ``supply_clamp_peak`` at five corners on the drawn block, and ``esd_strike`` on the whole circuit.
+     - ``supply_clamp_peak`` reads at most 5.47 V and ``esd_strike`` at most 6.34 V (CI run of 601a8fc), both against 10 V. Open.
 
-Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, rows 32 to 36 from the review of the plan for every operating point and the drawn blocks, and rows 37 and 38 from runs on the drawn precharge block.
+Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, rows 32 to 36 from the review of the plan for every operating point and the drawn blocks, rows 37 and 38 from runs on the drawn precharge block, and rows 39 and 40 from the drawing of the pad path and the supply clamp.
