@@ -34,23 +34,36 @@ set logic_v = $&logic
 dc vpad 0 $supply_v 0.05
 let none_na = 1e9 * vecmax(abs(i(vpad)))
 set none_v = $&none_na
+let none_end = v(pad)[length(v(pad)) - 1]
+set none_end_v = $&none_end
 
 * channel 0 selected at 50 uA, port still off
 alter vsel0 dc = $logic_v
 dc vpad 0 $supply_v 0.05
 let one_na = 1e9 * vecmax(abs(i(vpad)))
+let one_end = v(pad)[length(v(pad)) - 1]
+set one_end_v = $&one_end
 
 * pad voltage and pin current at the largest leakage with the channel selected
 let worst = abs(i(vpad)) ge vecmax(abs(i(vpad)))
 let worst_v = mean(worst * v(pad)) / mean(worst)
 let iin_ua = 1e6 * mean(worst * i(v.xbench.vpin0)) / mean(worst)
 
-echo "none_na = $none_v"
-echo "one_na = $&one_na"
-compose both values $none_v $&one_na
-let pad_na = vecmax(both)
-echo "pad_na = $&pad_na"
-echo "worst_pad_v = $&worst_v"
-echo "iin_ua = $&iin_ua"
+* A sweep that stopped short of vdd prints no figure, so the row fails.
+if $none_end_v < $supply_v - 1e-6
+  echo "leakage: sweep with no channel stopped at $none_end_v V"
+else
+  if $one_end_v < $supply_v - 1e-6
+    echo "leakage: sweep with channel 0 stopped at $one_end_v V"
+  else
+    echo "none_na = $none_v"
+    echo "one_na = $&one_na"
+    compose both values $none_v $&one_na
+    let pad_na = vecmax(both)
+    echo "pad_na = $&pad_na"
+    echo "worst_pad_v = $&worst_v"
+    echo "iin_ua = $&iin_ua"
+  end
+end
 .endc
 .end

@@ -133,29 +133,17 @@ def scale(word):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("source", nargs="?", help="a netlist to rewrite, unless --gds is given")
     parser.add_argument("output")
-    parser.add_argument("--gds", help="extract this GDS with Magic first")
-    parser.add_argument("--cell", help="the cell to extract from the GDS")
-    parser.add_argument("--ports", help="the subcircuit's ports in order, as one string")
+    parser.add_argument("--gds", required=True, help="the GDS that Magic extracts")
+    parser.add_argument("--cell", required=True, help="the cell to extract from the GDS")
+    parser.add_argument("--ports", required=True, help="the subcircuit's ports in order, as one string")
     args = parser.parse_args(argv)
-    if args.gds and (args.source or not args.cell or not args.ports):
-        parser.error("--gds takes --cell, --ports and the output only")
-    if not args.gds and not args.source:
-        parser.error("give a netlist or --gds")
     try:
-        if args.gds:
-            source = args.gds
-            text = block(extract(args.gds, args.cell), args.cell, args.ports.split())
-        else:
-            source = args.source
-            with open(args.source) as handle:
-                text = handle.read()
-        text, count = rewrite(text)
+        text, count = rewrite(block(extract(args.gds, args.cell), args.cell, args.ports.split()))
     except (OSError, NetlistError) as error:
         print(f"diode_netlist: {error}", file=sys.stderr)
         return 1
-    header = f"* written by layout/diode_netlist.py from {source}: rs_int=0 on {count} diodes\n"
+    header = f"* written by layout/diode_netlist.py from {args.gds}: rs_int=0 on {count} diodes\n"
     with open(args.output, "w") as handle:
         handle.write(header + text)
     print(f"{args.output}: rs_int=0 on {count} diodes")
