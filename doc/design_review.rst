@@ -283,8 +283,8 @@ Rows 1 to 8 come from concrete cases worked through the plan's equations before 
    * - 40
      - (drawn supply clamp) On the block alone at tt the negative strike peaked at 5.69 V on the schematic and at 1.70 V on the extracted block, while LVS matches the two.
      - low
-     - None yet. The cause was not found, so the extracted figure is not taken as the better one. The row ``supply_clamp_peak`` takes the larger of the two strikes.
-     - ``supply_clamp_peak`` at five corners on the drawn block, and ``esd_strike`` on the whole circuit.
-     - ``supply_clamp_peak`` reads at most 5.47 V and ``esd_strike`` at most 6.34 V (CI run of 601a8fc), both against 10 V. Open.
+     - The kit's MOS card gives each instance one fixed body network (rbodymod=1, 50 ohm a branch), whatever its finger count, so the schematic's three 16-finger clamp instances sent the negative strike's junction current through three fingers' body resistance where the drawing has 48. The schematic now holds the clamp as 48 one-finger instances, as drawn and as extracted. The row ``supply_clamp_peak`` takes the larger of the two strikes.
+     - ``supply_clamp_peak`` at five corners on the drawn block, ``esd_strike`` on the whole circuit, and the block's schematic against its extraction at tt.
+     - The schematic reads 1.70 V for the negative strike at tt (5.69 V before) and 4.96 V for the positive, against 1.70 V and 5.01 V extracted (the ``clamp`` bench's deck at tt on each netlist, scratch runs). ``supply_clamp_peak`` reads at most 5.47 V and ``esd_strike`` at most 6.34 V (CI run of 601a8fc), both against 10 V. Fixed.
 
 Rows 9 to 15 are the review of the first transistors; rows S1 to S5 are cases 1 to 5 of the second review of the plan. Rows 16 to 26 come from runs on the signed-off circuit and from the review of the later work (the low range and the voltage-sense channel). Rows 27 to 31 come from runs on the circuit with both modes built, rows 32 to 36 from the review of the plan for every operating point and the drawn blocks, rows 37 and 38 from runs on the drawn precharge block, and rows 39 and 40 from the drawing of the pad path and the supply clamp.

@@ -237,7 +237,9 @@ The block's own row ``supply_clamp_peak`` (``signoff run signoff/supply_clamp.to
 
 1. The first drawing's trigger resistor met the metal2 trunks, which LVS found as a short, and its metal3 and metal4 vias lacked their enclosure (m3.4 and m4.3). Both were redrawn.
 2. The strike bench read the struck current inside the strike network's subcircuit (``i(xstrike_pos.vsense)``), which the simulator does not save. A zero-volt source at the top level now carries it.
-3. On the block alone at tt, the negative strike peaked at 5.69 V on the schematic and at 1.70 V on the extracted block, while the positive strike, which sets the row, peaked at 5.01 V on the extraction. LVS matches the two, and the cause of the difference was not found. The whole circuit's ``esd_strike`` read 6.16 V at tt on the drawn clamp against 6.04 V on its schematic.
+3. On the block alone at tt, the negative strike peaked at 5.69 V on the schematic and at 1.70 V on the extracted block, while the positive strike, which sets the row, peaked at 5.01 V on the extraction. LVS matches the two. The whole circuit's ``esd_strike`` read 6.16 V at tt on the drawn clamp against 6.04 V on its schematic.
+   Cause: the kit's MOS card gives each instance one fixed body network (rbodymod=1, 50 ohm in each branch), whatever its finger count. The schematic held the clamp as three instances of 16 fingers, so the negative strike's drain junction current ran through three fingers' worth of body resistance, where the extraction, one instance a finger, has 48. A DC sweep of 1.3 A out of vdd at tt (scratch deck of the block alone) read -5.64 V on the three instances, -1.69 V on 48 instances of one finger, and -1.73 V on the three instances with their five body resistances set to 50/16 ohm by ``alter``.
+   Fix: the schematic holds the clamp as 48 one-finger instances, as drawn. On the block alone at tt it reads 1.70 V for the negative strike and 4.96 V for the positive one (the bench ``clamp`` on the schematic, scratch deck), against 1.70 V and 5.01 V extracted.
 
 Drawn voltage-sense block
 -------------------------
