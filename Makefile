@@ -2,7 +2,7 @@
 
 DRAWN := drccm_core precharge pad_switch supply_clamp voltage_sense pad_esd
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain mismatch leakage settling loop supply startup enable padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
+BENCHES := function gain mismatch leakage settling loop supply startup enable enable_reset switch_quiet padstep recommit copier vddl vddl_start oppoint shifter mux_switch strike gain100 mismatch100 settling100 vsense vsense_mode
 SEED300 ?= 7
 SEED100 ?= 11
 COMPARE_OUT ?= build/compare

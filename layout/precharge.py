@@ -50,6 +50,13 @@ ROW_PMOS = [
     ("xjoin_pa", 0.42, 8, 1, "pre_h", "join_mid", "vdd"),
     ("xjoin_pc", 0.42, 8, 1, "phold", "join_mid2", "join_mid"),
     ("xjoin_pb", 0.42, 8, 1, "en_hb", "join", "join_mid2"),
+    ("xlift_rep_src", 1, 4, 1, "biasp", "lift_gate", "vdd"),
+    ("xlift_bias_p", 1, 4, 1, "biasp", "lift_bias", "vdd"),
+    ("xlift_set", 1, 0.5, 1, "pre_h", "lift_time", "vdd"),
+    ("xlift_trip", 1, 1, 1, "lift_time", "lift_done", "vdd"),
+    ("xlift_nor_pa", 2, 0.5, 1, "preb_h", "lift_pmid", "vdd"),
+    ("xlift_nor_pb", 2, 0.5, 1, "en_hb", "lift_pmid2", "lift_pmid"),
+    ("xlift_nor_pc", 2, 0.5, 1, "lift_done", "lift", "lift_pmid2"),
 ]
 ROW_BIAS = [
     ("xref_na", 10, 1, 4, "ref_gate", "ref_gate", "vss"),
@@ -73,6 +80,8 @@ ROW_LINE = [
     ("xout_hold", 2, 0.5, 1, "phold", "out_mid", "g2"),
     ("xout_en", 2, 0.5, 1, "en_h", "out_mid", "cout"),
     ("xcout_park", 1, 0.5, 1, "en_hb", "cout", "nin"),
+    ("xlift_join", 1, 0.5, 1, "lift", "nin", "cout"),
+    ("xlift_on", 4, 0.5, 1, "lift", "lift_source", "cout"),
 ]
 ROW_NMOS = [
     ("xjoin_na", 1, 0.5, 1, "pre_h", "join", "vss"),
@@ -93,6 +102,20 @@ ROW_NMOS = [
     ("xphbuf_n", 1, 0.5, 1, "pholdb", "phold", "vss"),
     ("xg4_off", 1, 0.5, 1, "en_hb", "g4", "vss"),
     ("xtail_off", 1, 0.5, 1, "en_hb", "tail", "vss"),
+    ("xlift_bias_n", 1, 4, 1, "lift_bias", "lift_bias", "vss"),
+    ("xlift_sink", 1, 4, 1, "lift_bias", "lift_time", "vss"),
+    ("xlift_load", 1, 4, 1, "lift_bias", "lift_done", "vss"),
+    ("xlift_clear", 1, 0.5, 1, "preb_h", "lift_done", "vss"),
+    ("xlift_nor_na", 1, 0.5, 1, "preb_h", "lift", "vss"),
+    ("xlift_nor_nb", 1, 0.5, 1, "en_hb", "lift", "vss"),
+    ("xlift_nor_nc", 1, 0.5, 1, "lift_done", "lift", "vss"),
+    ("xlift_rep_f", 10, 1, 1, "lift_gate", "lift_gate", "lift_rep"),
+    ("xlift_f", 10, 1, 1, "lift_gate", "vdd", "lift_source"),
+]
+
+# the lift's copy of one N1 instance, beside the load mirror, where the rows have room for its height
+ROW_REPLICA = [
+    ("xlift_rep_n", 3.8, 14, 2, "lift_rep", "lift_rep", "vss"),
 ]
 
 # poly resistors: the reference's res_high_po between two dummies, and rdet in one straight piece
@@ -225,7 +248,7 @@ def draw(name="precharge"):
     d = Drawing(name)
     rows = []
 
-    # resistors at the bottom, then the small NMOS, bias NMOS and PMOS under the two capacitors,
+    # resistors at the bottom, then the small NMOS, bias NMOS and PMOS under the three capacitors,
     # the line switches, tail and cascodes, and the input pair with the load mirror on top
     # rdet runs up the left side of the rows in one piece. Four segments joined on metal left
     # nodes between them that the extracted netlist failed to solve at ss_cold.
@@ -265,7 +288,8 @@ def draw(name="precharge"):
 
     row = Row(d, top + ROW_GAP + 1.5)
     right = pmos_group(row, ROWS_X, pair_block, ("left", "top", "bottom"))
-    loads(row, right + 3.0)
+    right = loads(row, right + 3.0)
+    nmos_group(row, right + 3.0, ROW_REPLICA)
     pad = rdet[1]
     d.via1(pad[0], pad[1], pad[2], pad[3])
     row.pin("det", pad[0], pad[2], pad[1])
@@ -279,7 +303,8 @@ def draw(name="precharge"):
     # in metal3, top plates to their trunks in metal4
     # The top plate of xdet_cap leaves upwards and runs left above xcomp.
     y0 = rows[1].y0
-    for net, x0, y, size, strip in (("cout", ROWS_X + 1.0, y0, 80.0, y0 + 77.0), ("det", ROWS_X + 84.0, y0, 45.0, y0 + 83.0)):
+    for net, x0, y, size, strip in (("cout", ROWS_X + 1.0, y0, 80.0, y0 + 77.0), ("det", ROWS_X + 84.0, y0, 45.0, y0 + 83.0),
+                                    ("lift_time", ROWS_X + 133.0, y0, 12.0, y0 + 85.0)):
         mim(d, x0, y, size, size)
         vss_x, top_x = trunk_x["vss"], trunk_x[net]
         d.box("met3", vss_x - 0.5, y + 2.0, x0, y + 3.0)
