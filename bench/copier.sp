@@ -1,6 +1,10 @@
 JURA-PROBE copier stability, Tian probe in the follower's feedback
 .include $ROOT/bench/lib/tester.spice
 
+* The supply for the controls the deck alters. Read as $&vdd after an ac analysis, vdd is the node's
+* small-signal value, 0 V, which left pre_h and preb_h both low in the idle case.
+.csparam supply_level={vdd}
+
 vvdd vdd 0 {vdd}
 vsrc vsrc 0 5.5
 vpad pad 0 2.3
@@ -49,7 +53,7 @@ end
 
 * port on after the window: output switch open, the copier idles on its own output node
 alter vpre_h dc = 0
-alter vpreb_h dc = $&vdd
+alter vpreb_h dc = $&supply_level
 alter iref dc = 200n
 alter vtian ac = 1
 alter itian ac = 0

@@ -146,11 +146,11 @@ xphbuf_n phold pholdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6
 * With no current in nin (after reset or a wrong key, or with a quiet channel selected) the line
 * rests at its leakage level, as low as 0.05 V, and 200 nA alone lifts nin by about 57 mV/us, too
 * slowly for the window. While lift is high, nin, the copier's output and g2 are joined and a
-* follower pulls them up toward the level of one N1 instance at a tenth of a reference unit, where
-* ten N1 instances carry more than 200 nA. nin then falls to its own level as after a switch from a
-* larger current, and the copier starts from there. The lift switches meet cout rather than g2, so
-* that the joined line gains one small junction, whose leakage comes out of the input.
-xlift_rep_src lift_gate biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+* follower pulls them up toward the level of one N1 instance at 0.4 uA (tt), where ten N1 instances
+* carry more than 200 nA. nin then falls to its own level as after a switch from a larger current,
+* and the copier starts from there. The lift switches meet cout rather than g2, so that the joined
+* line gains one small junction, whose leakage comes out of the input.
+xlift_rep_src lift_gate biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; 0.40 uA at tt, a sixth of the reference unit at this narrow width
 xlift_rep_f lift_gate lift_gate lift_rep vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; the follower's copy
 xlift_rep_n lift_rep lift_rep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.6 l=14 nf=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; one N1 instance
 xlift_f vdd lift_gate lift_source vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=6 as=6 pd=21.2 ps=21.2 ; same device as its copy, so the line stops near the copy's level
@@ -159,17 +159,17 @@ xlift_join nin lift cout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 
 
 * lift timer
 * lift rises with pre_h while the port is on, and falls once the timer, discharged from vdd by a
-* tenth of the reference, has dropped by one PMOS threshold, 0.3 to 1.8 us later. The follower stops
+* copy of the reference, has dropped by one PMOS threshold, 0.3 to 1.8 us later. The follower stops
 * by itself near its copy's level, so the timer only has to outlast its pull. The timer's switching
-* nodes hang on lift_bias and not on biasp. A tenth-unit PMOS on biasp whose drain swung by the
+* nodes hang on lift_bias and not on biasp. A small PMOS on biasp whose drain swung by the
 * supply at the end of pre moved the copier's tail and kicked nin by 0.45 mV at the handover.
-xlift_bias_p lift_bias biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+xlift_bias_p lift_bias biasp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; as xlift_rep_src
 xlift_bias_n lift_bias lift_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; diode for the timer's sinks
 xlift_set lift_time pre_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; timer at vdd while pre_h is low
-xlift_sink lift_time lift_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+xlift_sink lift_time lift_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; copy of xlift_bias_n
 xlift_cap lift_time vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pF
 xlift_trip lift_done lift_time vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; trips one PMOS threshold below vdd
-xlift_load lift_done lift_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; a tenth of the reference current
+xlift_load lift_done lift_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; copy of xlift_bias_n
 xlift_clear lift_done preb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; lift_done low while pre_h is low, when the reference may be off
 xlift_nor_pa lift_pmid preb_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; lift high while en_h and pre_h are high and lift_done is low
 xlift_nor_pb lift_pmid2 en_hb lift_pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=6.2 ps=6.2 ; as xlift_nor_pa

@@ -50,13 +50,18 @@ ROW_PMOS = [
     ("xjoin_pa", 0.42, 8, 1, "pre_h", "join_mid", "vdd"),
     ("xjoin_pc", 0.42, 8, 1, "phold", "join_mid2", "join_mid"),
     ("xjoin_pb", 0.42, 8, 1, "en_hb", "join", "join_mid2"),
-    ("xlift_rep_src", 1, 4, 1, "biasp", "lift_gate", "vdd"),
-    ("xlift_bias_p", 1, 4, 1, "biasp", "lift_bias", "vdd"),
-    ("xlift_set", 1, 0.5, 1, "pre_h", "lift_time", "vdd"),
-    ("xlift_trip", 1, 1, 1, "lift_time", "lift_done", "vdd"),
+]
+# The lift's PMOS sit in a well of their own after the rest of the PMOS row, the NOR first, so that
+# the track beside the join's is the NOR's own short node. Beside xjoin_pb, lift_gate's track ran
+# along the join's and took 9.3 fF from it, which slowed the join's rise at the end of a pad hold.
+ROW_LIFT_PMOS = [
     ("xlift_nor_pa", 2, 0.5, 1, "preb_h", "lift_pmid", "vdd"),
     ("xlift_nor_pb", 2, 0.5, 1, "en_hb", "lift_pmid2", "lift_pmid"),
     ("xlift_nor_pc", 2, 0.5, 1, "lift_done", "lift", "lift_pmid2"),
+    ("xlift_set", 1, 0.5, 1, "pre_h", "lift_time", "vdd"),
+    ("xlift_trip", 1, 1, 1, "lift_time", "lift_done", "vdd"),
+    ("xlift_rep_src", 1, 4, 1, "biasp", "lift_gate", "vdd"),
+    ("xlift_bias_p", 1, 4, 1, "biasp", "lift_bias", "vdd"),
 ]
 ROW_BIAS = [
     ("xref_na", 10, 1, 4, "ref_gate", "ref_gate", "vss"),
@@ -102,15 +107,18 @@ ROW_NMOS = [
     ("xphbuf_n", 1, 0.5, 1, "pholdb", "phold", "vss"),
     ("xg4_off", 1, 0.5, 1, "en_hb", "g4", "vss"),
     ("xtail_off", 1, 0.5, 1, "en_hb", "tail", "vss"),
+    # The lift's NMOS follow in the order that puts lift, held low as pre falls, beside the tail's
+    # track, and the timer's nodes, which swing then, furthest from it. With lift_bias beside the
+    # tail, pre_h's fall reached the tail through it and moved the line at the handover.
+    ("xlift_nor_nb", 1, 0.5, 1, "en_hb", "lift", "vss"),
+    ("xlift_nor_na", 1, 0.5, 1, "preb_h", "lift", "vss"),
+    ("xlift_f", 10, 1, 1, "lift_gate", "vdd", "lift_source"),
+    ("xlift_rep_f", 10, 1, 1, "lift_gate", "lift_gate", "lift_rep"),
     ("xlift_bias_n", 1, 4, 1, "lift_bias", "lift_bias", "vss"),
-    ("xlift_sink", 1, 4, 1, "lift_bias", "lift_time", "vss"),
+    ("xlift_nor_nc", 1, 0.5, 1, "lift_done", "lift", "vss"),
     ("xlift_load", 1, 4, 1, "lift_bias", "lift_done", "vss"),
     ("xlift_clear", 1, 0.5, 1, "preb_h", "lift_done", "vss"),
-    ("xlift_nor_na", 1, 0.5, 1, "preb_h", "lift", "vss"),
-    ("xlift_nor_nb", 1, 0.5, 1, "en_hb", "lift", "vss"),
-    ("xlift_nor_nc", 1, 0.5, 1, "lift_done", "lift", "vss"),
-    ("xlift_rep_f", 10, 1, 1, "lift_gate", "lift_gate", "lift_rep"),
-    ("xlift_f", 10, 1, 1, "lift_gate", "vdd", "lift_source"),
+    ("xlift_sink", 1, 4, 1, "lift_bias", "lift_time", "vss"),
 ]
 
 # the lift's copy of one N1 instance, beside the load mirror, where the rows have room for its height
@@ -274,7 +282,8 @@ def draw(name="precharge"):
     top = channel(d, row)
 
     row = Row(d, top + ROW_GAP + 1.5)
-    pmos_group(row, ROWS_X, pmos_line(ROW_PMOS))
+    right = pmos_group(row, ROWS_X, pmos_line(ROW_PMOS))
+    pmos_group(row, right + 3.0, pmos_line(ROW_LIFT_PMOS))
     rows.append(row)
     top = channel(d, row)
 
@@ -297,14 +306,19 @@ def draw(name="precharge"):
     channel(d, row)
 
     # trunks: ports first, then every net that reaches more than one channel
-    trunk_x, extent = tracks_to_trunks(d, rows, trunk_nets(rows, list(PORTS)), X0)
+    # The lift's trunks go outside the rest, with lift (held low as pre falls) innermost and the
+    # timer's swinging nodes outermost. In alphabetical order they sat beside the join's.
+    trunked = trunk_nets(rows, list(PORTS))
+    lift = ["lift", "lift_source", "lift_gate", "lift_rep", "lift_bias", "lift_done", "lift_time"]
+    trunked = [net for net in trunked if net not in lift] + [net for net in lift if net in trunked]
+    trunk_x, extent = tracks_to_trunks(d, rows, trunked, X0)
 
     # capacitors over the small devices, away from the pair's gates: bottom plates to the vss trunk
     # in metal3, top plates to their trunks in metal4
     # The top plate of xdet_cap leaves upwards and runs left above xcomp.
     y0 = rows[1].y0
     for net, x0, y, size, strip in (("cout", ROWS_X + 1.0, y0, 80.0, y0 + 77.0), ("det", ROWS_X + 84.0, y0, 45.0, y0 + 83.0),
-                                    ("lift_time", ROWS_X + 133.0, y0, 12.0, y0 + 85.0)):
+                                    ("lift_time", ROWS_X + 133.0, y0, 12.0, y0 + 90.0)):
         mim(d, x0, y, size, size)
         vss_x, top_x = trunk_x["vss"], trunk_x[net]
         d.box("met3", vss_x - 0.5, y + 2.0, x0, y + 3.0)
